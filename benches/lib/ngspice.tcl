@@ -1,0 +1,102 @@
+# ngspice runs for command benches: decks under $SIGNOFF_DIR with the corner's header and the cells
+
+namespace eval ngspice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+proc ngspice::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        if {$name eq "SEED"} {return ""}
+        error "SIGNOFF_$name is not set: run this bench through signoff sim or signoff run"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# project file with its project includes read in and $ROOT replaced
+proc ngspice::inline {path} {
+    variable root
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set text [string map [list {$ROOT} $root] $text]
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+["']?([^"'\s]+)} $line -> name]
+                && ![string match *libs.tech* $name]} {
+            if {[file pathtype $name] ne "absolute"} {
+                set near [file join [file dirname $path] $name]
+                set name [expr {[file exists $near] ? $near : [file join $root $name]}]
+            }
+            append out [inline $name] \n
+        } else {
+            append out $line \n
+        }
+    }
+    return $out
+}
+
+proc ngspice::spiceinit {dir} {
+    set pdk [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset numdgt=10"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $handle "osdi [file join $pdk $model.osdi]"
+    }
+    close $handle
+}
+
+# run one deck; returns the log, and fails on any simulator error
+proc ngspice::run {name body {minutes 30}} {
+    set dir [setting DIR]
+    spiceinit $dir
+    set deck [file join $dir $name.sp]
+    set handle [open $deck w]
+    puts $handle "* $name at [setting CORNER]"
+    puts $handle ".include [setting HEADER]"
+    puts $handle ".include [setting NETLIST]"
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+
+    set log [file join $dir $name.log]
+    set seconds [expr {int($minutes * 60)}]
+    set status [catch {exec sh -c "cd '$dir' && exec timeout $seconds ngspice -b '$name.sp' >'$name.log' 2>&1"} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice $name failed ($message), see $log"
+    }
+    foreach pattern {
+        {(?i)^\s*error}
+        {(?i)timestep too small}
+        {(?i)singular matrix}
+        {(?i)measure.*failed}
+        {(?i)no such vector}
+        {(?i)simulation\(s\) aborted}
+        {(?i)cannot open}
+        {(?i)could not find}
+    } {
+        if {[regexp -line $pattern $text line]} {
+            error "ngspice $name: '$line', see $log"
+        }
+    }
+    return $text
+}
+
+# "name = number" lines of a log, as a dict
+proc ngspice::figures {text} {
+    set found [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $text] {
+        dict set found $name $value
+    }
+    return $found
+}
+
+proc ngspice::figure {text name} {
+    set found [figures $text]
+    if {![dict exists $found $name]} {
+        error "no figure $name in the ngspice output"
+    }
+    return [dict get $found $name]
+}
