@@ -1,0 +1,61 @@
+kasrx offset calibration, LO parked
+.include ../cells/kasrx_rx.spice
+
+xrx vdd 0 rfin lop lon iref clk rst_n cal_en cal_done bbp bbn kasrx_rx
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref 0 iref 10u
+
+* antenna pin terminated, LO parked through 50 ohm
+rs rfin_src 0 50
+cblock rfin_src rfin 100p
+vlop lop_src 0 0
+rlop lop_src lop 50
+vlon lon_src 0 0
+rlon lon_src lon 50
+
+* clock, reset and enable, each through 50 ohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
+rrst rst_src rst_n 50
+ven en_src 0 pwl(0 0 1.0u 0 1.001u {vdd})
+ren en_src cal_en 50
+
+* baseband loads
+cbbp bbp 0 2p
+cbbn bbn 0 2p
+cdone cal_done 0 10f
+
+.options method=gear reltol=1e-4
+.tran 1n 4.8u 0 1n
+
+.control
+run
+meas tran pretrim_v avg v(bbp,bbn) from=0.8u to=0.95u
+let enable_level = v(cal_en) / v(vdd)
+let done_level = v(cal_done) / v(vdd)
+meas tran t_enable when enable_level=0.5 rise=1
+meas tran t_done when done_level=0.5 rise=1
+meas tran residual_v avg v(bbp,bbn) from=4.5u to=4.75u
+meas tran b5 find v(xrx.code5) at=4.7u
+meas tran b4 find v(xrx.code4) at=4.7u
+meas tran b3 find v(xrx.code3) at=4.7u
+meas tran b2 find v(xrx.code2) at=4.7u
+meas tran b1 find v(xrx.code1) at=4.7u
+meas tran b0 find v(xrx.code0) at=4.7u
+meas tran half_v find v(xrx.half) at=4.7u
+let vth = 0.5 * v(vdd)[0]
+let pretrim_mv = 1000 * pretrim_v
+let residual_mv = 1000 * abs(residual_v)
+let cal_cycles = ceil((t_done - t_enable) / 50n)
+let code = 32 * (b5 > vth) + 16 * (b4 > vth) + 8 * (b3 > vth) + 4 * (b2 > vth) + 2 * (b1 > vth) + (b0 > vth) - 32
+let half_after = half_v > vth
+echo "pretrim_mv = $&pretrim_mv"
+echo "residual_mv = $&residual_mv"
+echo "cal_cycles = $&cal_cycles"
+echo "code = $&code"
+echo "half_after = $&half_after"
+.endc
+.end
