@@ -35,14 +35,14 @@ sar: build/sar/kasrx_sar.vvp
 
 build/sar/kasrx_sar.vvp: rtl/sar.sv
 	@mkdir -p build/sar
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s sar -o $@ $<
 
 test: all
 	tclsh tests/all.tcl
 
 # whole receiver at 27 C and 1.2 V
 typ: all
-	signoff sim $(CONFIG) rx --corner typ
+	signoff sim $(CONFIG) rx --corner typ --samples 0
 
 signoff: all
 	signoff run $(CONFIG)

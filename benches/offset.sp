@@ -23,6 +23,11 @@ rrst rst_src rst_n 50
 ven en_src 0 pwl(0 0 1.0u 0 1.001u {vdd})
 ren en_src cal_en 50
 
+* forced offset of about 16 LSB at the TIA inputs when force = 1: 12 uA into inp, 12 uA out of inn
+.param force=0
+rforcep vdd xrx.inp {force > 0.5 ? (vdd - 0.3) / 12u : 1e15}
+rforcen xrx.inn 0 {force > 0.5 ? 0.3 / 12u : 1e15}
+
 * baseband loads
 cbbp bbp 0 2p
 cbbn bbn 0 2p
@@ -33,12 +38,13 @@ cdone cal_done 0 10f
 
 .control
 run
-meas tran pretrim_v avg v(bbp,bbn) from=0.8u to=0.95u
+let output = v(bbp) - v(bbn)
+meas tran pretrim_v avg output from=0.8u to=0.95u
 let enable_level = v(cal_en) / v(vdd)
 let done_level = v(cal_done) / v(vdd)
 meas tran t_enable when enable_level=0.5 rise=1
 meas tran t_done when done_level=0.5 rise=1
-meas tran residual_v avg v(bbp,bbn) from=4.5u to=4.75u
+meas tran residual_v avg output from=4.5u to=4.75u
 meas tran b5 find v(xrx.code5) at=4.7u
 meas tran b4 find v(xrx.code4) at=4.7u
 meas tran b3 find v(xrx.code3) at=4.7u
@@ -50,8 +56,8 @@ let vth = 0.5 * v(vdd)[0]
 let pretrim_mv = 1000 * pretrim_v
 let residual_mv = 1000 * abs(residual_v)
 let cal_cycles = ceil((t_done - t_enable) / 50n)
-let code = 32 * (b5 > vth) + 16 * (b4 > vth) + 8 * (b3 > vth) + 4 * (b2 > vth) + 2 * (b1 > vth) + (b0 > vth) - 32
-let half_after = half_v > vth
+let code = 32 * (b5 gt vth) + 16 * (b4 gt vth) + 8 * (b3 gt vth) + 4 * (b2 gt vth) + 2 * (b1 gt vth) + (b0 gt vth) - 32
+let half_after = half_v gt vth
 echo "pretrim_mv = $&pretrim_mv"
 echo "residual_mv = $&residual_mv"
 echo "cal_cycles = $&cal_cycles"

@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {ngspice tone nf rbb lna} {
+foreach library {ngspice tone nf rbb lna receiver} {
     source [file join $here lib $library.tcl]
 }
 
@@ -32,7 +32,7 @@ set body [join [list \
     "xrx vdd 0 rfin lop lon iref clk rst_n cal_en cal_done bbp bbn kasrx_rx" \
     "vdd vdd 0 {vdd}" \
     "iref 0 iref 10u" \
-    "vrf rf_src 0 dc 0 sin(0 $emf $rf 0 0 0)" \
+    "vrf rf_src 0 dc 0 sin(0 $emf $rf $lo_start 0 0)" \
     "rs rf_src rf_block 50" \
     "cblock rf_block rfin 100p" \
     [rbb::lo_sources $lo_start] \
@@ -76,28 +76,7 @@ set termination [rbb::measure]
 set r_bb [dict get $termination r_bb_ohm]
 
 # baseband noise, inputs terminated by R_bb, LO parked, code 0
-set noise [join [list \
-    "vdd vdd 0 {vdd}" \
-    "iref 0 iref 10u" \
-    "xbias vdd 0 iref bias_lna bias_tia bias_dac kasrx_bias" \
-    "xtia vdd 0 inp inn bbp bbn bias_tia kasrx_tia" \
-    "xdac vdd 0 inp inn bias_dac one zero zero zero zero zero zero kasrx_dac" \
-    "xhigh one vdd 0 sg13g2_tiehi" \
-    "xlow zero vdd 0 sg13g2_tielo" \
-    "xcomparator vdd 0 bbp bbn zero decision kasrx_comparator" \
-    "* measured termination, standing in for the running mixer" \
-    "rbb inp inn [format %.4g $r_bb]" \
-    "inoise inp inn dc 0 ac 1" \
-    "cbbp bbp 0 2p" \
-    "cbbn bbn 0 2p" \
-    ".control" \
-    "op" \
-    "noise v(bbp,bbn) inoise lin 1 $baseband $baseband" \
-    "setplot noise1" \
-    "let v_bb_sq = onoise_spectrum\[0\] * onoise_spectrum\[0\]" \
-    "echo \"v_bb_sq = \$&v_bb_sq\"" \
-    ".endc"] \n]
-set v_bb_sq [ngspice::figure [ngspice::run noise $noise] v_bb_sq]
+set v_bb_sq [receiver::baseband_noise $r_bb $baseband]
 
 # LNA noise factor, transconductance and input match at 2.44 GHz
 set lna [lna::measure]

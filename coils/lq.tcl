@@ -17,7 +17,7 @@ namespace eval lq {
 }
 
 # list of {frequency real imaginary} for the vector in group `index` (from 0)
-proc lq::read {path {index 0}} {
+proc lq::load {path {index 0}} {
     if {![file readable $path]} {
         error "no AC data at $path"
     }
@@ -110,8 +110,12 @@ proc lq::resonance {points} {
         if {$im > 0} {
             set inductive 1
         } elseif {$inductive && $im <= 0} {
+            # interpolate Im(1/Z11), which runs nearly straight through a
+            # parallel resonance where Im(Z11) bends sharply
             lassign $previous f0 re0 im0
-            set crossing [expr {$f0 + ($f - $f0) * $im0 / ($im0 - $im)}]
+            set b0 [expr {-$im0 / ($re0 * $re0 + $im0 * $im0)}]
+            set b1 [expr {-$im / ($re * $re + $im * $im)}]
+            set crossing [expr {$f0 + ($f - $f0) * $b0 / ($b0 - $b1)}]
             return [dict create frequency $crossing found 1]
         }
         set previous $point
@@ -123,7 +127,7 @@ proc lq::resonance {points} {
 }
 
 proc lq::measure {path frequency {index 0}} {
-    set points [read $path $index]
+    set points [load $path $index]
     set result [at $points $frequency]
     set srf [resonance $points]
     dict set result srf [dict get $srf frequency]

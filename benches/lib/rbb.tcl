@@ -2,7 +2,7 @@
 
 namespace eval rbb {
     variable lo 2.440e9
-    variable probe 5e6
+    variable probe 2e6
 }
 
 # LO through 50 ohm, complementary, 50 % duty with 30 ps edges, running from start
@@ -19,11 +19,13 @@ proc rbb::lo_sources {start} {
         "rlon lon_src lon 50"] \n]
 }
 
-# inputs held at the TIA common mode with a differential probe, standing in for the virtual ground
-proc rbb::measure {{common_mode 0.3} {amplitude 0.005}} {
+# The mixer's resistance depends on what the TIA inputs present at the LO harmonics, so it is
+# measured in place: a differential probe current into the TIA inputs, and 0 V sources between
+# mixer and TIA that read the share the mixer takes.
+proc rbb::measure {{amplitude 2e-6}} {
     variable probe
-    set settle 0.1e-6
-    set stop [expr {$settle + 2.0 / $probe}]
+    set settle 0.25e-6
+    set stop [expr {$settle + 1.0 / $probe}]
     set body [join [list \
         "vdd vdd 0 {vdd}" \
         "iref 0 iref 10u" \
@@ -34,17 +36,26 @@ proc rbb::measure {{common_mode 0.3} {amplitude 0.005}} {
         "xls src 0 coil_ls" \
         "xld vdd lna_out coil_ld" \
         "xlna vdd 0 gate src lna_out bias_lna kasrx_lna" \
-        "xmixer lna_out lop lon inp inn 0 kasrx_mixer" \
+        "xmixer lna_out lop lon mixp mixn 0 kasrx_mixer" \
         [lo_sources 0] \
-        "vprobep inp 0 dc $common_mode sin($common_mode $amplitude $probe 0 0 0)" \
-        "vproben inn 0 dc $common_mode sin($common_mode -$amplitude $probe 0 0 0)" \
+        "vmixp inp mixp 0" \
+        "vmixn inn mixn 0" \
+        "xtia vdd 0 inp inn bbp bbn bias_tia kasrx_tia" \
+        "xdac vdd 0 inp inn bias_dac one zero zero zero zero zero zero kasrx_dac" \
+        "xhigh one vdd 0 sg13g2_tiehi" \
+        "xlow zero vdd 0 sg13g2_tielo" \
+        "xcomparator vdd 0 bbp bbn zero decision kasrx_comparator" \
+        "cbbp bbp 0 2p" \
+        "cbbn bbn 0 2p" \
+        "iprobe inn inp dc 0 sin(0 $amplitude $probe 0 0 0)" \
         ".options method=gear reltol=1e-4" \
-        ".tran 1p $stop 0 20p" \
+        ".tran 10p $stop [expr {$settle - 2e-9}]" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
+        "save v(inp) v(inn) i(vmixp) i(vmixn)" \
         "run" \
-        "wrdata rbb.dat v(inp) v(inn) i(vprobep) i(vproben)" \
+        "wrdata rbb.dat v(inp) v(inn) i(vmixp) i(vmixn)" \
         ".endc"] \n]
     ngspice::run rbb $body
 
@@ -53,11 +64,11 @@ proc rbb::measure {{common_mode 0.3} {amplitude 0.005}} {
         lassign [tone::phasor $data $column $probe $settle $stop] ${name}_re ${name}_im
     }
 
-    # source currents flow out of inp into the source, so the mixer takes their negative
+    # i(vmixp) flows from inp into the mixer
     set vr [expr {$vp_re - $vn_re}]
     set vi [expr {$vp_im - $vn_im}]
-    set ir [expr {-($ip_re - $in_re) / 2.0}]
-    set ii [expr {-($ip_im - $in_im) / 2.0}]
+    set ir [expr {($ip_re - $in_re) / 2.0}]
+    set ii [expr {($ip_im - $in_im) / 2.0}]
     set magnitude [expr {$ir * $ir + $ii * $ii}]
     if {$magnitude <= 0} {error "rbb: no probe current reached the mixer"}
     set zr [expr {($vr * $ir + $vi * $ii) / $magnitude}]

@@ -1,0 +1,284 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib ngspice.tcl]
+source [file join $here lib loop.tcl]
+
+set dir [ngspice::setting DIR]
+set netlist [ngspice::inline [ngspice::setting NETLIST]]
+
+# LO at 2.440 GHz, 30 ps edges
+set lo_period [expr {1.0 / 2.44e9}]
+set lo_width [expr {$lo_period / 2 - 30e-12}]
+
+proc subckt_lines {text name} {
+    set joined [regsub -all {\n\+} $text { }]
+    set lines {}
+    set inside 0
+    foreach line [split $joined \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s" $line]} {set inside 1}
+        if {$inside} {lappend lines $line}
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {return $lines}
+    }
+    error "no subcircuit $name in the netlist"
+}
+
+# Copy of kasrx_tia with the gates of the input pair and of the cmfb sense device moved to
+# ports of their own, so that a probe can break each loop there with the bias kept.
+proc break_copy {text} {
+    set lines [subckt_lines $text kasrx_tia]
+    set header [lindex $lines 0]
+    set ports [lrange $header 2 end]
+    set out [list ".subckt kasrx_tia_break $ports gp gn cg cms"]
+    set moved [dict create inp 0 inn 0 cms 0]
+    set map [dict create inp gp inn gn cms cg]
+    foreach line [lrange $lines 1 end] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] > 5 && [string match -nocase sg13_lv_* [lindex $tokens 5]]} {
+            set gate [lindex $tokens 2]
+            if {[dict exists $map $gate]} {
+                dict incr moved $gate
+                set line [join [lreplace $tokens 2 2 [dict get $map $gate]]]
+            }
+        }
+        lappend out $line
+    }
+    dict for {net count} $moved {
+        if {$count == 0} {error "kasrx_tia has no MOS gate on net $net to break the loop at"}
+    }
+    return [join $out \n]
+}
+
+proc has_subckt {text name} {
+    regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text
+}
+
+# comparator on the outputs, clock held low (reset)
+proc comparator_load {text} {
+    if {[has_subckt $text kasrx_comparator]} {
+        return "vclk clk_src 0 0\nxrclk clk_src clk 0 rsil w=2u l=13u b=0 m=1\nxcmp vdd 0 outp outn clk cmp_out kasrx_comparator"
+    }
+    puts "note: kasrx_comparator is not in the netlist, so 20 fF cap_cmim stands in on each output"
+    return "xcinp outp 0 cap_cmim w=3.6u l=3.6u m=1\nxcinn outn 0 cap_cmim w=3.6u l=3.6u m=1"
+}
+
+proc supplies {} {
+    return {
+vdd vdd 0 {vdd}
+vtia vdd vdd_tia 0
+iref vdd iref 10u
+xbias vdd 0 iref lna_bias tia_sink dac_bias kasrx_bias
+vtiab tia_bias tia_sink 0
+vdac vdd dac_bias 0
+vlnab lna_bias lna_ibias 0
+xcl1 outp 0 cap_cmim w=36.5u l=36.5u m=1
+xcl2 outn 0 cap_cmim w=36.5u l=36.5u m=1
+}
+}
+
+# LNA with its coils from a 50 ohm antenna source, DC-blocked
+proc front_end {} {
+    return {
+xrant rfin ant_dc 0 rsil w=2u l=13u b=0 m=1
+xcant1 ant_dc 0 cap_cmim w=55u l=55u m=1
+xcant2 ant_dc 0 cap_cmim w=55u l=55u m=1
+xlg rfin gate coil_lg
+xls src 0 coil_ls
+xld vdd lna_out coil_ld
+xlna vdd 0 gate src lna_out lna_ibias kasrx_lna
+}
+}
+
+proc lo {running} {
+    global lo_period lo_width
+    if {$running} {
+        set p "pulse(0 {vdd} 0 30p 30p $lo_width $lo_period)"
+        set n "pulse({vdd} 0 0 30p 30p $lo_width $lo_period)"
+    } else {
+        set p "dc 0"
+        set n "dc 0"
+    }
+    return "vlop lop_src 0 $p\nvlon lon_src 0 $n\nxrlop lop_src lop 0 rsil w=2u l=13u b=0 m=1\nxrlon lon_src lon 0 rsil w=2u l=13u b=0 m=1"
+}
+
+# R_bb transient: the 2 MHz probe over one period after 0.25 us
+
+set body "
+.options num_threads=1 method=gear reltol=1e-4
+[supplies]
+[front_end]
+[lo 1]
+xmix lna_out lop lon mp mn 0 kasrx_mixer
+vamp inp mp 0
+vamn inn mn 0
+xtia vdd_tia 0 inp inn outp outn tia_bias kasrx_tia
+[comparator_load $netlist]
+iprobe inn inp dc 0 sin(0 2u 2e6)
+
+* rsil at this corner, for the termination of the AC runs
+vra ra 0 0.1
+xra ra 0 0 rsil w=1u l=100u b=0 m=1
+vrb rb 0 0.1
+xrb rb 0 0 rsil w=1u l=200u b=0 m=1
+
+.control
+op
+let rsil_100 = -0.1 / i(vra)
+let rsil_200 = -0.1 / i(vrb)
+let idd_tia = 1000 * i(vtia)
+let ibias_tia = 1e6 * i(vtiab)
+let ibias_lna = 1e6 * i(vlnab)
+let ibias_dac = 1e6 * i(vdac)
+let cm_in = (v(inp) + v(inn)) / 2
+let cm_out = (v(outp) + v(outn)) / 2
+echo rsil_100_ohm = \$&rsil_100
+echo rsil_200_ohm = \$&rsil_200
+echo idd_tia_ma = \$&idd_tia
+echo ibias_lna_ua = \$&ibias_lna
+echo ibias_tia_ua = \$&ibias_tia
+echo ibias_dac_ua = \$&ibias_dac
+echo cm_in_v = \$&cm_in
+echo cm_out_v = \$&cm_out
+
+save v(inp) v(inn) i(vamp) i(vamn)
+tran 10p 0.75u 0.25u
+linearize v(inp) v(inn) i(vamp) i(vamn)
+let w = 2 * pi * 2e6
+let vd = v(inp) - v(inn)
+let id = (i(vamp) - i(vamn)) / 2
+let vc = mean(vd * cos(w * time))
+let vs = mean(vd * sin(w * time))
+let ic = mean(id * cos(w * time))
+let is = mean(id * sin(w * time))
+let r_bb = (vc * ic + vs * is) / (ic * ic + is * is)
+echo r_bb_ohm = \$&r_bb
+.endc
+"
+set log [ngspice::run tia_rbb $body 40]
+set figures [ngspice::figures $log]
+foreach name {rsil_100_ohm rsil_200_ohm r_bb_ohm} {
+    if {![dict exists $figures $name]} {error "tia_rbb printed no $name"}
+}
+set r_bb [dict get $figures r_bb_ohm]
+if {$r_bb <= 0} {error "R_bb reads $r_bb ohm"}
+puts "r_bb_ohm = $r_bb"
+foreach name {idd_tia_ma ibias_lna_ua ibias_tia_ua ibias_dac_ua cm_in_v cm_out_v} {
+    puts "$name = [dict get $figures $name]"
+}
+
+# rsil of length l reads a + b l at this corner
+set slope [expr {([dict get $figures rsil_200_ohm] - [dict get $figures rsil_100_ohm]) / 100.0}]
+set offset [expr {[dict get $figures rsil_100_ohm] - 100 * $slope}]
+set length [expr {($r_bb - $offset) / $slope}]
+if {$length < 1} {error "R_bb of $r_bb ohm is too short for an rsil termination"}
+set termination [format "xrbb inp inn 0 rsil w=1u l=%.4fu b=0 m=1" $length]
+
+# switch resistance with both LO phases high, at the TIA input common mode
+set body "
+.options num_threads=1
+vdd vdd 0 {vdd}
+vlo lo_src 0 {vdd}
+xrlop lo_src lop 0 rsil w=2u l=13u b=0 m=1
+xrlon lo_src lon 0 rsil w=2u l=13u b=0 m=1
+vcm inp 0 [dict get $figures cm_in_v]
+itest 0 inn 1m
+xmix vdd lop lon inp inn 0 kasrx_mixer
+.control
+op
+let ron = (v(inn) - v(inp)) / 1m
+echo ron_ohm = \$&ron
+.endc
+"
+set log [ngspice::run tia_ron $body 5]
+puts "ron_ohm = [ngspice::figure $log ron_ohm]"
+
+# AC: transimpedance, then Middlebrook voltage and current injection on each loop
+proc ac_body {name network} {
+    global netlist
+    return "
+.options num_threads=1
+[break_copy $netlist]
+[supplies]
+$network
+xtia vdd_tia 0 inp inn outp outn tia_bias gp gn cg cms kasrx_tia_break
+[comparator_load $netlist]
+iin inn inp dc 0 ac 1
+vzp gp inp dc 0 ac 0
+vzn gn inn dc 0 ac 0 180
+vzc cg cms dc 0 ac 0
+izp 0 inp dc 0 ac 0
+izn 0 inn dc 0 ac 0 180
+izc 0 cms dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 10 10g
+let z = v(outp) - v(outn)
+wrdata ${name}_z.data z
+
+alter @iin\[acmag\] = 0
+alter @vzp\[acmag\] = 0.5
+alter @vzn\[acmag\] = 0.5
+ac dec 20 10 10g
+let tv = -(v(inp) - v(inn)) / (v(gp) - v(gn))
+let a = (v(outp) - v(outn)) / (v(gp) - v(gn))
+wrdata ${name}_dv.data tv a
+
+alter @vzp\[acmag\] = 0
+alter @vzn\[acmag\] = 0
+alter @izp\[acmag\] = 0.5
+alter @izn\[acmag\] = 0.5
+ac dec 20 10 10g
+let ti = (1 + i(vzp) - i(vzn)) / (i(vzn) - i(vzp))
+wrdata ${name}_di.data ti
+
+alter @izp\[acmag\] = 0
+alter @izn\[acmag\] = 0
+alter @vzc\[acmag\] = 1
+ac dec 20 10 10g
+let tv = -v(cms) / v(cg)
+wrdata ${name}_cv.data tv
+
+alter @vzc\[acmag\] = 0
+alter @izc\[acmag\] = 1
+ac dec 20 10 10g
+let ti = (1 + i(vzc)) / (-i(vzc))
+wrdata ${name}_ci.data ti
+.endc
+"
+}
+
+proc loop_of {name kind} {
+    global dir
+    set voltage [loop::read [file join $dir ${name}_${kind}v.data]]
+    set current [loop::read [file join $dir ${name}_${kind}i.data]]
+    set t [loop::combine [loop::column $voltage tv] [loop::column $current ti]]
+    return [loop::margin [loop::column $voltage frequency] $t]
+}
+
+set states {
+    running {[front_end]\n$termination}
+    parked {[front_end]\n[lo 0]\nxmix lna_out lop lon inp inn 0 kasrx_mixer}
+}
+foreach {state network} $states {
+    ngspice::run tia_$state [ac_body tia_$state [subst $network]] 10
+    set response [loop::read [file join $dir tia_${state}_z.data]]
+    set frequency [loop::column $response frequency]
+    set pole($state) [expr {[loop::corner $frequency [loop::column $response z]] / 1e6}]
+    set forward [loop::read [file join $dir tia_${state}_dv.data]]
+    set ugb($state) [expr {[loop::unity [loop::column $forward frequency] [loop::column $forward a]] / 1e6}]
+    set z0($state) [expr {[loop::magnitude [lindex [loop::column $response z] 0]] / 1e3}]
+    lassign [loop_of tia_$state d] pm($state) crossover($state)
+    lassign [loop_of tia_$state c] cmfb($state) cmfb_crossover($state)
+    puts "pm_${state}_deg = $pm($state)"
+    puts "cmfb_pm_${state}_deg = $cmfb($state)"
+    puts "loop_${state}_mhz = [expr {$crossover($state) / 1e6}]"
+    puts "cmfb_loop_${state}_mhz = [expr {$cmfb_crossover($state) / 1e6}]"
+    puts "ugb_${state}_mhz = $ugb($state)"
+    puts "zt_${state}_kohm = $z0($state)"
+    puts "pole_${state}_mhz = $pole($state)"
+}
+
+puts "pole_mhz = $pole(running)"
+puts "pm_deg = [loop::worst $pm(running) $pm(parked)]"
+puts "cmfb_pm_deg = [loop::worst $cmfb(running) $cmfb(parked)]"
+puts "ugb_mhz = $ugb(parked)"
