@@ -59,7 +59,7 @@ set body [join [list \
     "meas tran t_done when done_level=0.5 rise=1" \
     "wrdata rx.dat v(rfin) v(bbp) v(bbn) i(vdd)" \
     ".endc"] \n]
-set log [ngspice::run rx $body 60]
+set log [ngspice::run rx $body 70]
 set done [ngspice::figure $log t_done]
 if {$done > $lo_start} {error "rx: calibration was not done before the LO started ($done s)"}
 

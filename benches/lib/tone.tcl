@@ -32,17 +32,13 @@ proc tone::read {path} {
     return [dict create names $names rows $rows]
 }
 
-# complex amplitude (re im) of column at frequency over [start, stop], so that
-# a cos(w t + phi) gives a e^{j phi}; exact for the piecewise-linear waveform
-proc tone::phasor {data column frequency start stop} {
+# pieces of the piecewise-linear waveform inside [start, stop], as a b v(a) slope
+proc tone::segments {data column start stop} {
     set rows [dict get $data rows]
     if {$start < [lindex $rows 0 0] || $stop > [lindex $rows end 0] || $stop <= $start} {
         error "tone: window $start to $stop lies outside the data ([lindex $rows 0 0] to [lindex $rows end 0])"
     }
-    if {$frequency <= 0} {error "tone: frequency $frequency"}
-    set omega [expr {2.0 * acos(-1) * $frequency}]
-    set re 0.0
-    set im 0.0
+    set pieces {}
     set previous {}
     foreach row $rows {
         set t [lindex $row 0]
@@ -53,19 +49,32 @@ proc tone::phasor {data column frequency start stop} {
             set b [expr {min($t, $stop)}]
             if {$b > $a} {
                 set slope [expr {($v - $v1) / ($t - $t1)}]
-                set x [expr {$slope / ($omega * $omega)}]
-
-                # F(t) = e^{-jwt} (slope / w^2 + j v(t) / w) integrates v(t) e^{-jwt}
-                foreach edge [list $a $b] sign {-1 1} {
-                    set y [expr {($v1 + $slope * ($edge - $t1)) / $omega}]
-                    set c [expr {cos($omega * $edge)}]
-                    set s [expr {sin($omega * $edge)}]
-                    set re [expr {$re + $sign * ($c * $x + $s * $y)}]
-                    set im [expr {$im + $sign * ($c * $y - $s * $x)}]
-                }
+                lappend pieces $a $b [expr {$v1 + $slope * ($a - $t1)}] $slope
             }
         }
         set previous [list $t $v]
+    }
+    return $pieces
+}
+
+# complex amplitude (re im) of column at frequency over [start, stop], so that
+# a cos(w t + phi) gives a e^{j phi}; exact for the piecewise-linear waveform
+proc tone::phasor {data column frequency start stop} {
+    if {$frequency <= 0} {error "tone: frequency $frequency"}
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set re 0.0
+    set im 0.0
+    foreach {a b va slope} [segments $data $column $start $stop] {
+        set x [expr {$slope / ($omega * $omega)}]
+
+        # F(t) = e^{-jwt} (slope / w^2 + j v(t) / w) integrates v(t) e^{-jwt}
+        foreach edge [list $a $b] sign {-1 1} {
+            set y [expr {($va + $slope * ($edge - $a)) / $omega}]
+            set c [expr {cos($omega * $edge)}]
+            set s [expr {sin($omega * $edge)}]
+            set re [expr {$re + $sign * ($c * $x + $s * $y)}]
+            set im [expr {$im + $sign * ($c * $y - $s * $x)}]
+        }
     }
     set scale [expr {2.0 / ($stop - $start)}]
     return [list [expr {$re * $scale}] [expr {$im * $scale}]]
@@ -82,29 +91,11 @@ proc tone::column {data name} {
     return $index
 }
 
-# mean of column over [start, stop], trapezoids
+# mean of column over [start, stop]
 proc tone::mean {data column start stop} {
-    set rows [dict get $data rows]
-    if {$start < [lindex $rows 0 0] || $stop > [lindex $rows end 0] || $stop <= $start} {
-        error "tone: window $start to $stop lies outside the data"
-    }
     set sum 0.0
-    set previous {}
-    foreach row $rows {
-        set t [lindex $row 0]
-        set v [lindex $row $column]
-        if {$previous ne "" && $t > [lindex $previous 0]} {
-            lassign $previous t1 v1
-            set a [expr {max($t1, $start)}]
-            set b [expr {min($t, $stop)}]
-            if {$b > $a} {
-                set slope [expr {($v - $v1) / ($t - $t1)}]
-                set va [expr {$v1 + $slope * ($a - $t1)}]
-                set vb [expr {$v1 + $slope * ($b - $t1)}]
-                set sum [expr {$sum + 0.5 * ($b - $a) * ($va + $vb)}]
-            }
-        }
-        set previous [list $t $v]
+    foreach {a b va slope} [segments $data $column $start $stop] {
+        set sum [expr {$sum + ($b - $a) * ($va + 0.5 * $slope * ($b - $a))}]
     }
     return [expr {$sum / ($stop - $start)}]
 }

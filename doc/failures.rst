@@ -1,0 +1,99 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. The figures come from the benches named, on the
+schematic, at the corner given.
+
+Coils and LNA
+-------------
+
+Lg and Ld resonated at 8.3 to 9.2 GHz
+   The substrate capacitance counted fringe on both edges of every turn. Inner turns shield each
+   other's sides, so fringe is now counted on the outer and inner edges of the winding only. The
+   coils bench then gave 11.2 GHz (Lg) and 11.8 GHz (Ld).
+
+Self-resonance read 0.7 % low
+   Straight-line interpolation of Im(Z11) is poor where it bends sharply at a parallel resonance.
+   The L and Q routine interpolates Im(1/Z11) there instead, which brought the error on the known
+   RLC to 0.004 %.
+
+LNA current 3.3 mA instead of 2.5 mA
+   A 1:250 mirror at L = 0.13 um with unequal drain voltages gave more current than the ratio.
+   The ratio was set to 1:185 at typ. The current still follows the corner (2.05 mA at slow,
+   3.04 mA at fast, s11 bench), because M0's drain sits about 0.1 V above the mirror diode's.
+
+LNA noise factor referred to the wrong temperature
+   The port resistor of the .noise run sits at the circuit temperature, while F is defined at
+   290 K. The ratio of LNA to source noise is now scaled by T/290 K.
+
+Mixer and TIA
+-------------
+
+OTA gain of 31 in the first TIA cut
+   With R_bb at the inputs the DC loop gain was 1.25 and the running transimpedance 45 % low.
+   The cause was 20 kOhm first-stage common-mode resistors and short-channel devices. The fix was
+   0.5 um devices, NMOS cascodes on the first-stage loads and 100 kOhm common-mode resistors.
+
+Positive inner loop through the CMFB
+   Driving the first-stage loads from the CMFB closed a loop through the tail source's output
+   conductance, because the input common mode has no DC path but through Rf. Middlebrook's method
+   read a loop gain of -48 at DC. A local resistive common mode at the first stage replaced it.
+
+CMFB phase margin 21 to 30 deg
+   The cascoded loads made the first-stage common-mode loop slow. 200 fF across each
+   common-mode resistor brought the margin to 119 to 135 deg (tia bench, all corners).
+
+Mixer switch Ron 33 ohm at slow
+   80 um switches were too narrow at 1.08 V and -40 C. They were widened to 100 um (levels bench
+   at slow: 16.8 ohm with the TIA common mode there).
+
+Bias mirrors 11 % high
+   Plain mirrors read 11 % high at 0.65 V on their outputs. Resistor-biased cascodes brought them
+   within 0.5 %.
+
+Start from every node at vdd tested nothing
+   With the first-stage outputs at vdd the second stage turns fully on, so that start always
+   recovered. A start with only the TIA inputs and outputs at vdd holds both stages off, and the
+   startup bench now runs it too (0.27 us to settle at typ).
+
+False unity-gain bandwidth of 151 MHz
+   The closed-loop output-to-input ratio was dominated by signal passing straight through Cf. The
+   bandwidth is now read from the forward gain of the voltage-injection run.
+
+Comparator, DAC and SAR
+-----------------------
+
+Decision memory in the comparator
+   A NOR SR latch loaded its two sides differently depending on its own state, which gave
+   -0.48 mV of offset that depended on the previous decision. Inverters now buffer both sides into
+   a NAND latch, and the offset without mismatch is 0.02 mV.
+
+Comparator offset sigma 3.1 mV
+   A short, wide tail ran the input pair at high overdrive with little gain, so latch and reset
+   mismatch passed through. A 1u/1u tail, a 32u/1u input pair and larger latch devices brought
+   the sigma to 0.66 mV at typ (comparator bench, 20 seeds).
+
+DAC LSB 3.17 mV
+   The bias diode's fingers did not match the 0.75 um units. It is now 13 unit-sized fingers, and
+   the dac bench gives 3.04 mV at typ.
+
+Comparator stuck between states at fast
+   One mismatch sample started with the latch half-way and stopped on 'timestep too small'. An
+   initial condition now sets the latch low in the comparator bench.
+
+Receiver and benches
+--------------------
+
+R_bb read twice its value with ideal sources at the TIA inputs
+   With ideal voltage sources holding inp and inn, the running mixer presented 287 ohm at typ.
+   With the TIA in place it presents 135 ohm, because the mixer's resistance depends on what the
+   TIA inputs present at the LO harmonics. R_bb is now measured in place, with 0 V sources between
+   mixer and TIA reading the mixer's share of a probe current.
+
+Calibration phase of the rx run took minutes
+   The RF tone ran through calibration and held the time step near 20 ps. The tone now starts
+   with the LO, and the parked phase takes about a minute at typ.
+
+Comparison in the offset deck read as a file name
+   ngspice's control language takes '>' as output redirection, so a code decoded with '>' wrote a
+   file and failed. The deck uses 'gt'.
