@@ -19,55 +19,55 @@ C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {bias diode, 10 uA from ibias} 70 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M3 l=0.5u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M3 l=0.5u w=240u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=15.8p ad=15.2p ps=99.8u pd=95.2u}
+as=46.2p ad=45.6p ps=290.2u pd=285.6u}
 C {lab_pin.sym} 280 30 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 -30 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {tail 200 uA} 330 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M1 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+T {tail 600 uA, sets the pair thermal noise} 330 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M1 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=33.4p ad=30.4p ps=186.7u pd=166.1u}
+as=94.2p ad=91.2p ps=518.84u pd=498.24u}
 C {lab_pin.sym} 540 30 0 0 {name=l9 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 540 -30 0 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {input pair, own well} 590 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+T {input pair, own well, wide for flicker} 590 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=33.4p ad=30.4p ps=186.7u pd=166.1u}
+as=94.2p ad=91.2p ps=518.84u pd=498.24u}
 C {lab_pin.sym} 800 30 0 0 {name=l13 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 800 -30 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M4 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M4 l=1u w=33u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+as=6.72p ad=6.72p ps=40.48u pd=40.48u}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=s4p}
 C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {first stage loads} 1110 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M5 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+T {first stage loads, 1 um for flicker. their vgs also biases m6, so w keeps the current density of m6} 1110 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M5 l=1u w=33u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+as=6.72p ad=6.72p ps=40.48u pd=40.48u}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=s4n}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M22 l=0.18u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M22 l=0.18u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+as=9.72p ad=9.12p ps=61.72u pd=57.12u}
 C {lab_pin.sym} 1580 -30 0 0 {name=l25 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1580 30 0 0 {name=l26 sig_type=std_logic lab=s4p}
 C {lab_pin.sym} 1540 0 0 0 {name=l27 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {cascodes for first stage gain} 1630 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M23 l=0.18u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M23 l=0.18u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+as=9.72p ad=9.12p ps=61.72u pd=57.12u}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 1840 30 0 0 {name=l30 sig_type=std_logic lab=s4n}
 C {lab_pin.sym} 1800 0 0 0 {name=l31 sig_type=std_logic lab=vcn}
@@ -230,25 +230,25 @@ T {cm sense 10k} 1890 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=R5 w=0.5u l=0.71m model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l117 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 0 830 0 0 {name=l118 sig_type=std_logic lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=C1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=C1 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l119 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 260 830 0 0 {name=l120 sig_type=std_logic lab=zp}
-T {miller} 330 845 0 0 0.2 0.2 {}
+T {miller, scaled with the pair gm} 330 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 520 800 0 0 {name=R6 w=2u l=300u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 770 0 0 {name=l121 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 520 830 0 0 {name=l122 sig_type=std_logic lab=outp}
 T {zero nulling} 590 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 800 0 0 {name=C2 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 800 0 0 {name=C2 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 770 0 0 {name=l123 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 780 830 0 0 {name=l124 sig_type=std_logic lab=zn}
 C {sg13g2_pr/rsil.sym} 1040 800 0 0 {name=R7 w=2u l=300u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 770 0 0 {name=l125 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1040 830 0 0 {name=l126 sig_type=std_logic lab=outn}
-C {sg13g2_pr/rsil.sym} 1300 800 0 0 {name=R8 w=1u l=287u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 800 0 0 {name=R8 w=1u l=294u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 770 0 0 {name=l127 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1300 830 0 0 {name=l128 sig_type=std_logic lab=outn}
-T {rf 2k} 1370 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1560 800 0 0 {name=R9 w=1u l=287u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {rf 2.05k, centres the dac lsb between slow and fast} 1370 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1560 800 0 0 {name=R9 w=1u l=294u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 770 0 0 {name=l129 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1560 830 0 0 {name=l130 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 1820 800 0 0 {name=C20 model=cap_cmim w=71u l=71u m=1 spiceprefix=X}
@@ -316,3 +316,16 @@ C {lab_pin.sym} 520 1430 0 0 {name=l170 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 780 1400 0 0 {name=C48 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 780 1370 0 0 {name=l171 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 780 1430 0 0 {name=l172 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1040 1400 0 0 {name=C50 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1370 0 0 {name=l173 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1040 1430 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {rf bypass, 10 pF per input: it shorts the lo harmonics, so the running mixer presents about 260 ohm and the noise gain stays near 17} 1110 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1400 0 0 {name=C51 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1370 0 0 {name=l175 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1300 1430 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 1400 0 0 {name=C52 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1370 0 0 {name=l177 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1560 1430 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1820 1400 0 0 {name=C53 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 0 {name=l179 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1820 1430 0 0 {name=l180 sig_type=std_logic lab=vss}

@@ -60,6 +60,14 @@ False unity-gain bandwidth of 151 MHz
    The closed-loop output-to-input ratio was dominated by signal passing straight through Cf. The
    bandwidth is now read from the forward gain of the voltage-injection run.
 
+NF of 8.7 to 12 dB in the first cut
+   The OTA's first stage dominated the baseband noise at 1 MHz: the NMOS loads (flicker most of
+   it) and the PMOS input pair, each about 95 nV/rtHz at the output, with a noise gain of about 30
+   against R_bb. The tail was raised from 200 uA to 600 uA, the input pair widened from 160 um to
+   480 um, the loads made 33u/1u so that their gm is low against the pair's and their flicker
+   small, and the Miller capacitors scaled with the pair's gm. The rx bench then gave 4.24 to
+   4.36 dB over the corners, and R_bb measured in place rose to 258 ohm at typ.
+
 Comparator, DAC and SAR
 -----------------------
 
@@ -86,8 +94,8 @@ Receiver and benches
 
 R_bb read twice its value with ideal sources at the TIA inputs
    With ideal voltage sources holding inp and inn, the running mixer presented 287 ohm at typ.
-   With the TIA in place it presents 135 ohm, because the mixer's resistance depends on what the
-   TIA inputs present at the LO harmonics. R_bb is now measured in place, with 0 V sources between
+   With the first TIA in place it presented 135 ohm, because the mixer's resistance depends on what
+   the TIA inputs present at the LO harmonics. R_bb is now measured in place, with 0 V sources between
    mixer and TIA reading the mixer's share of a probe current.
 
 Calibration phase of the rx run took minutes
