@@ -65,8 +65,25 @@ NF of 8.7 to 12 dB in the first cut
    it) and the PMOS input pair, each about 95 nV/rtHz at the output, with a noise gain of about 30
    against R_bb. The tail was raised from 200 uA to 600 uA, the input pair widened from 160 um to
    480 um, the loads made 33u/1u so that their gm is low against the pair's and their flicker
-   small, and the Miller capacitors scaled with the pair's gm. The rx bench then gave 4.24 to
-   4.36 dB over the corners, and R_bb measured in place rose to 258 ohm at typ.
+   small, and the Miller capacitors scaled with the pair's gm. Together with the input
+   capacitance below, the rx bench at typ then gave 4.27 dB.
+
+Noise rework moved the TIA output common mode
+   Lengthening the first-stage loads to 1 um without resizing their width dropped the first-stage
+   common mode to 0.44 V. The loads' gate also biases the second stage, so its current rose and
+   the output common mode reached 0.359 V. The load width is now chosen for the second stage's
+   gate voltage.
+
+Input capacitance for R_bb
+   Without a capacitance at the TIA inputs the LO harmonics there halve the mixer's resistance.
+   10 pF of cap_cmim from each input to vss raised R_bb measured in place from 135 ohm to about
+   258 ohm at typ, at a cost of about 1.6 dB of gain. A smaller Cc would win the gain back but
+   lowered R_bb to 179 ohm and made the NF worse, so Cc stays at 2 pF.
+
+DAC LSB at slow 2.699 mV against at least 2.7 mV
+   The LSB follows rsil Rf, which is low at -40 C and wcs, while the unit current follows iref.
+   Rf was raised from 287 um to 294 um of rsil (about 2.05 kOhm), which centres the LSB between
+   slow (2.76 mV) and fast (3.21 mV) in the dac bench.
 
 Comparator, DAC and SAR
 -----------------------

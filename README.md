@@ -9,28 +9,28 @@ offset through a signed current DAC at the TIA inputs. The quadrature channel wi
 mixer, TIA, DAC and comparator on the same LNA output.
 
 ```
-                 vdd                         lop  lon (50 ohm, 0 V to vdd)
-                  |                            |    |
-               coil_ld                      +--+----+--+           Rf || Cf
-                  |                         |  switch  |     +------/\/\/-----+
- rfin --coil_lg--+-- kasrx_lna -- lna_out --+  quad    +- inp -+              |
-                 |                          |  (Cc on  |       |  kasrx_tia   +-- bbp
-              coil_ls                       |   rfp)   +- inn -+  (OTA, CMFB) +-- bbn
-                 |                          +----------+   ^   |              |
-                vss                                        |   +------/\/\/---+
-                                              kasrx_dac ---+                  |
-                                                  ^ code, half       kasrx_comparator
-                                                  |                           |
-                                   kasrx_sar (d_cosim of rtl/sar.sv) <--------+
-                                   clk, rst_n, cal_en -> cal_done
+                 vdd                        lop  lon (50 ohm, 0 V to vdd)
+                  |                           |    |
+               coil_ld                     +--+----+--+
+                  |                        |  switch  |        Rf || Cf, inp to bbn
+ rfin --coil_lg--+-- kasrx_lna -- lna_out -+  quad    +- inp --+   and inn to bbp
+                 |                         |  (Cc on  |        |
+              coil_ls                      |   rfp)   +- inn --+ kasrx_tia ---+-- bbp
+                 |                         +----------+    ^   |              +-- bbn
+                vss                                        |                  |
+                                             kasrx_dac ----+       kasrx_comparator
+                                                 ^ code, half                 |
+                                                 |                            |
+                                  kasrx_sar (d_cosim of rtl/sar.sv) <---------+
+                                  clk, rst_n, cal_en in, cal_done out
 ```
 
 ## Results
 
 Each figure below is from the schematic with the coil models, junction areas and estimated wire
-loads; no layout has been extracted yet and the real-number model is not built yet. The run that
-made each is named in the last column. Rows not met are listed in signoff/pending with their
-figures.
+loads; no layout has been extracted yet and the real-number model is not built yet. The
+bench that made each is named in the last column. Rows not met are listed in signoff/pending with
+their figures.
 
 All figures are from one run, `signoff run signoff/kasrx.toml` started at 06:21 UTC on
 2026-12-25 (34 minutes on 8 cores), on the schematic. The corners are typ (tt, 1.2 V, 27 C), slow
