@@ -27,8 +27,8 @@ test or run that covers it. Figures are from the schematic at typ unless a corne
      - fails nf_dsb (false pass), model_agreement
      - R_bb is measured with the LO running, in place with the TIA connected, and the baseband
        .noise and the TIA AC are terminated by it. Measured in place it read 135 ohm at typ with the
-       first TIA and 258 ohm with the present one, against 287 ohm with ideal sources holding the
-       TIA inputs (doc/failures.rst).
+       first TIA and 258 ohm with the present one, which has 10 pF at each input, against 287 ohm
+       with ideal sources holding the TIA inputs (doc/failures.rst).
      - rx r_bb_ohm; tia pole_mhz and r_bb_ohm. The model and model_error_db are not built yet,
        and the comparison of the pole against a two-tone transient has not been run; both are in
        signoff/pending.

@@ -32,41 +32,43 @@ loads; no layout has been extracted yet and the real-number model is not built y
 bench that made each is named in the last column. Rows not met are listed in signoff/pending with
 their figures.
 
-All figures are from one run, `signoff run signoff/kasrx.toml` started at 06:21 UTC on
-2026-12-25 (34 minutes on 8 cores), on the schematic. The corners are typ (tt, 1.2 V, 27 C), slow
-(ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+All figures are from one run of `.ci/run` on a clean clone of commit 6176630, with its
+`signoff run signoff/kasrx.toml` started at 07:12 UTC on 2026-12-25 (32 minutes on 8 cores), on
+the schematic. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and
+fast (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
-| conversion gain, pin voltage to differential baseband | at least 28 dB | 40.37 dB | 37.98 dB | 41.58 dB | rx |
-| conversion gain from the source EMF | | 33.04 dB | 30.36 dB | 34.75 dB | rx |
+| conversion gain, pin voltage to differential baseband | at least 28 dB | 40.51 dB | 38.12 dB | 41.72 dB | rx |
+| conversion gain from the source EMF | | 33.18 dB | 30.50 dB | 34.90 dB | rx |
 | S11 over 2.40 to 2.48 GHz | at most -10 dB | -15.74 dB | -15.27 dB | -16.37 dB | s11 |
 | double-sideband NF at 1 MHz (estimate) | at most 7 dB (stretch 6 dB) | 4.27 dB | 4.24 dB | 4.36 dB | rx |
-| residual offset, 20 seeds at 1.08 V and 85 C | at most 12 mV (stretch 6 mV) | | 2.37 mV worst of 40 (slow and fast) | | offset |
+| residual offset, 20 seeds at 1.08 V and 85 C | at most 12 mV (stretch 6 mV) | | 2.44 mV, worst of 40 at slow and fast | | offset |
 | calibration cycles | at most 64 | 63 | 63 | 63 | offset |
-| residual offset with 16 LSB forced | at most 12 mV | 1.51 mV | 0.63 mV | 1.50 mV | offset |
+| residual offset with 16 LSB forced | at most 12 mV | 1.55 mV | 0.65 mV | 1.53 mV | offset |
 | supply current, LO running | at most 11 mA | 4.44 mA | 3.81 mA | 5.14 mA | rx |
-| lowest coil self-resonance | at least 10 GHz | 11.24 GHz | 11.24 GHz | 11.24 GHz | coils |
-| channel pole | 1 to 2 MHz | 1.56 MHz | 1.61 MHz | 1.66 MHz | tia |
+| lowest coil self-resonance | above 10 GHz | 11.24 GHz | 11.24 GHz | 11.24 GHz | coils |
+| channel pole | 1 to 2 MHz | 1.52 MHz | 1.57 MHz | 1.63 MHz | tia |
 | TIA phase margin, lower of LO running and parked | at least 45 deg | 51.6 deg | 53.9 deg | 52.9 deg | tia |
 | CMFB phase margin | at least 45 deg | 111.9 deg | 104.9 deg | 115.4 deg | tia |
 | start-up settling | at most 5 us | 0.38 us | 0.46 us | 0.38 us | startup |
 | R_bb with the LO running | | 258 ohm | 265 ohm | 230 ohm | rx |
-| DAC LSB | 2.7 to 3.3 mV | 3.04 mV | 2.70 mV, missed | 3.14 mV | dac |
-| DAC span, code 0 to -32 | at least 86.4 mV | 97.4 mV | 86.3 mV, missed | 100.4 mV | dac |
-| DAC span, code 0 to +31 | at least 83.7 mV | 94.4 mV | 83.7 mV, missed | 97.3 mV | dac |
-| TIA input minus output common mode over codes | within 20 mV | -1.5 mV | 1.9 mV | -4.2 mV | levels |
+| DAC LSB | 2.7 to 3.3 mV | 3.12 mV | 2.76 mV | 3.21 mV | dac |
+| DAC span, code 0 to -32 | at least 86.4 mV | 99.8 mV | 88.4 mV | 102.8 mV | dac |
+| DAC span, code 0 to +31 | at least 83.7 mV | 96.7 mV | 85.7 mV | 99.6 mV | dac |
+| TIA input minus output common mode over codes | within 20 mV | -1.6 mV | 1.9 mV | -4.3 mV | levels |
 | mixer switch Ron over codes | at most 30 ohm | 11.7 ohm | 18.9 ohm | 9.2 ohm | levels |
 | comparator offset sigma, 20 seeds | at most 1.5 mV | 0.66 mV | | | comparator |
 | model conversion gain against the transistors | at most 1 dB | not built | | | rx |
 | SAR bench, reset test and flow | | not built | | | sar, flow |
 
+The verdict of that run was SIGNOFF OPEN: everything that failed is on the pending list.
+
 The NF is an estimate: ngspice has no periodic noise analysis, so the LNA's .noise at 2.44 GHz and
 the baseband .noise at 1 MHz, terminated by the measured R_bb, are combined through the measured
-conversion gain and referred to the source EMF. The last three DAC figures at slow miss the
-project's own rows by less than 0.1 %, because the unit current is a mirror of iref while the LSB
-follows Rf, and rsil is low at -40 C. The OTA's unity-gain bandwidth with the LO parked is 133, 136
-and 124 MHz at typ, slow and fast, below the 150 MHz of the first-cut target; no row holds it.
+conversion gain and referred to the source EMF. The OTA's unity-gain bandwidth with the LO parked
+is 133, 136 and 124 MHz at typ, slow and fast, below the 150 MHz of the first-cut target; no row
+holds it.
 
 ## Set-up
 
@@ -106,9 +108,9 @@ sources. They join devices by net labels, with no drawn wires.
 
 ## CPU time
 
-One rx run at typ in the sign-off run above took 34.3 minutes of wall-clock time, with the machine's
-8 cores shared among that run's other benches: 28.0 minutes for the receiver transient
-(calibration with the LO parked, then 1.5 us with the LO running), 6.2 minutes for the transient
-that measures R_bb, and seconds for the two noise runs. ngspice runs on one thread, so its CPU time
-is at most these figures. The rx bench's limit is set to 80 minutes from this measurement. The
-whole sign-off run took 34 minutes on 8 cores, 138 minutes of CPU time in all.
+One rx run at typ in the CI run above took 32.4 minutes of wall-clock time, with the machine's 8
+cores shared among that run's other benches: 26.2 minutes for the receiver transient (calibration
+with the LO parked, then 1.5 us with the LO running), 6.1 minutes for the transient that measures
+R_bb, and seconds for the two noise runs. ngspice runs on one thread, so its CPU time is at most
+these figures. The rx bench's limit is set to 80 minutes from this measurement. The whole CI run
+took 32.5 minutes on 8 cores, 139 minutes of CPU time in all.
