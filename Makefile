@@ -10,9 +10,9 @@ CONFIG := signoff/kasrx.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BUILT_COILS := $(COILS:%=build/coils/%.spice)
 
-.PHONY: all netlist coils sar test typ signoff corners layout cal-sweep datasheet clean
+.PHONY: all netlist coils sar test typ signoff corners crossings two-tone gds layout cal-sweep datasheet clean
 
-all: netlist coils sar
+all: netlist coils sar gds
 
 # leaf netlists
 netlist: $(NETLISTS)
@@ -47,7 +47,38 @@ typ: all
 signoff: all
 	signoff run $(CONFIG)
 
-corners layout cal-sweep datasheet:
+# locked corners and the fixed-seed mismatch runs, then the results table
+corners: all
+	signoff run $(CONFIG) --only spec
+	cat build/signoff/kasrx/spec/table.md
+
+# each block's shortest bench at the crossings of the ranges, kept out of CI
+crossings: all
+	status=0; signoff run crossings/kasrx_crossings.toml || status=$$?; \
+	cat build/signoff/kasrx_crossings/spec/table.md; exit $$status
+
+# channel pole from two tones with the LO running, at typical
+two-tone: all
+	signoff run crossings/kasrx_two_tone.toml
+
+# core layout from the kit's Magic device generators, its plot, then both sign-offs
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+gds:
+	@mkdir -p build/layout
+	rm -f build/layout/kasrx_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/kasrx_core.gds || { tail -20 build/layout/magic.log >&2; exit 1; }
+
+layout: all
+	$${PYTHON_EXE:-python3} -c "import klayout.lay as lay; view = lay.LayoutView(); \
+	  view.set_config('drawing-workers', '1'); view.load_layout('build/layout/kasrx_core.gds'); \
+	  view.load_layer_props('$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp'); \
+	  view.max_hier(); view.zoom_fit(); view.save_image('doc/core_layout.png', 900, 500)"
+	signoff run signoff/core.toml
+	signoff run $(CONFIG)
+
+cal-sweep datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

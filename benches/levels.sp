@@ -1,5 +1,6 @@
 kasrx levels: tia input common mode and switch on-resistance against trim code, lo high
 
+.include ../cells/kasrx_rx.spice
 .param n=32
 
 .options num_threads=1
@@ -14,10 +15,7 @@ rs rfin_src 0 50
 cblock rfin_src rfin 100p
 
 * lna and coils
-xlg rfin gate coil_lg
-xls src 0 coil_ls
-xld vdd lna_out coil_ld
-xlna vdd 0 gate src lna_out bias_lna kasrx_lna
+xfront vdd 0 rfin lna_out bias_lna kasrx_front
 
 * lo held with lop high, so rfp reaches inp and rfn reaches inn
 vlop lop_src 0 {vdd}
@@ -26,7 +24,8 @@ vlon lon_src 0 0
 rlon lon_src lon 50
 xmixer lna_out lop lon inp inn 0 kasrx_mixer
 
-xtia vdd 0 inp inn bbp bbn bias_tia kasrx_tia
+xtia vdd 0 inp inn bbp bbn bias_tia lo_on kasrx_tia
+xlo_on lo_on vdd 0 sg13g2_tiehi
 cbbp bbp 0 2p
 cbbn bbn 0 2p
 

@@ -1,7 +1,7 @@
-kasrx offset calibration, LO parked
+kasrx offset calibration, LO parked, R_bb replica in place
 .include ../cells/kasrx_rx.spice
 
-xrx vdd 0 rfin lop lon iref clk rst_n cal_en cal_done bbp bbn kasrx_rx
+xrx vdd 0 rfin lop lon iref clk rst_n cal_en cal_done lo_on bbp bbn kasrx_rx
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -14,19 +14,21 @@ vlop lop_src 0 0
 rlop lop_src lop 50
 vlon lon_src 0 0
 rlon lon_src lon 50
+vlo_on lo_on_src 0 0
+rlo_on lo_on_src lo_on 50
 
 * clock, reset and enable, each through 50 ohm with 1 ns edges
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
 rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 1.0u 0 1.001u {vdd})
+ven en_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
 ren en_src cal_en 50
 
-* forced offset of about 16 LSB at the TIA inputs when force = 1: 12 uA into inp, 12 uA out of inn
+* forced offset of about 16 LSB at the TIA inputs when force = 1: 8.7 uA into inp, 8.7 uA out of inn
 .param force=0
-rforcep vdd xrx.inp {force > 0.5 ? (vdd - 0.3) / 12u : 1e15}
-rforcen xrx.inn 0 {force > 0.5 ? 0.3 / 12u : 1e15}
+rforcep vdd xrx.inp {force > 0.5 ? (vdd - 0.3) / 8.7u : 1e15}
+rforcen xrx.inn 0 {force > 0.5 ? 0.3 / 8.7u : 1e15}
 
 * baseband loads
 cbbp bbp 0 2p
@@ -34,24 +36,24 @@ cbbn bbn 0 2p
 cdone cal_done 0 10f
 
 .options method=gear reltol=1e-4
-.tran 1n 4.8u 0 1n
+.tran 1n 5.3u 0 1n
 
 .control
 run
 let output = v(bbp) - v(bbn)
-meas tran pretrim_v avg output from=0.8u to=0.95u
+meas tran pretrim_v avg output from=1.3u to=1.45u
 let enable_level = v(cal_en) / v(vdd)
 let done_level = v(cal_done) / v(vdd)
 meas tran t_enable when enable_level=0.5 rise=1
 meas tran t_done when done_level=0.5 rise=1
-meas tran residual_v avg output from=4.5u to=4.75u
-meas tran b5 find v(xrx.code5) at=4.7u
-meas tran b4 find v(xrx.code4) at=4.7u
-meas tran b3 find v(xrx.code3) at=4.7u
-meas tran b2 find v(xrx.code2) at=4.7u
-meas tran b1 find v(xrx.code1) at=4.7u
-meas tran b0 find v(xrx.code0) at=4.7u
-meas tran half_v find v(xrx.half) at=4.7u
+meas tran residual_v avg output from=5.0u to=5.25u
+meas tran b5 find v(xrx.code5) at=5.2u
+meas tran b4 find v(xrx.code4) at=5.2u
+meas tran b3 find v(xrx.code3) at=5.2u
+meas tran b2 find v(xrx.code2) at=5.2u
+meas tran b1 find v(xrx.code1) at=5.2u
+meas tran b0 find v(xrx.code0) at=5.2u
+meas tran half_v find v(xrx.half) at=5.2u
 let vth = 0.5 * v(vdd)[0]
 let pretrim_mv = 1000 * pretrim_v
 let residual_mv = 1000 * abs(residual_v)

@@ -29,7 +29,7 @@ proc report {name value} {
 set top [ngspice::inline [file join $root cells kasrx_rx.spice]]
 set body [join [list \
     $top \
-    "xrx vdd 0 rfin lop lon iref clk rst_n cal_en cal_done bbp bbn kasrx_rx" \
+    "xrx vdd 0 rfin lop lon iref clk rst_n cal_en cal_done lo_on bbp bbn kasrx_rx" \
     "vdd vdd 0 {vdd}" \
     "iref 0 iref 10u" \
     "vrf rf_src 0 dc 0 sin(0 $emf $rf $lo_start 0 0)" \
@@ -42,6 +42,8 @@ set body [join [list \
     "rrst rst_src rst_n 50" \
     "ven en_src 0 pwl(0 0 $calibrate 0 [expr {$calibrate + 1e-9}] {vdd})" \
     "ren en_src cal_en 50" \
+    "vlo_on lo_on_src 0 pwl(0 0 $lo_start 0 [expr {$lo_start + 1e-9}] {vdd})" \
+    "rlo_on lo_on_src lo_on 50" \
     "cbbp bbp 0 2p" \
     "cbbn bbn 0 2p" \
     "cdone cal_done 0 10f" \
@@ -70,10 +72,12 @@ lassign [tone::phasor $data 3 $baseband $window_start $window_stop] nr ni
 set out [expr {hypot($pr - $nr, $pi - $ni)}]
 set gain [expr {$out / $pin}]
 set idd [expr {-1000 * [tone::mean $data 4 $window_start $window_stop]}]
+set running_offset [expr {[tone::mean $data 2 $window_start $window_stop] - [tone::mean $data 3 $window_start $window_stop]}]
 
 # R_bb with the LO running
 set termination [rbb::measure]
 set r_bb [dict get $termination r_bb_ohm]
+set r_replica [rbb::replica [dict get $termination cm_v]]
 
 # baseband noise, inputs terminated by R_bb, LO parked, code 0
 set v_bb_sq [receiver::baseband_noise $r_bb $baseband]
@@ -88,6 +92,8 @@ report gain_emf_db [expr {20 * log10($gain * $pin_to_emf)}]
 report pin_mv [expr {1000 * $pin}]
 report baseband_mv [expr {1000 * $out}]
 report r_bb_ohm $r_bb
+report r_replica_ohm $r_replica
+report running_offset_mv [expr {1000 * $running_offset}]
 report idd_ma $idd
 report nf_dsb_db $nf
 report f_lna [dict get $lna f_lna]

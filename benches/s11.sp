@@ -1,5 +1,6 @@
 * s11: LNA input match over 2.40 to 2.48 GHz with the coil models
 
+.include ../cells/kasrx_rx.spice
 .options num_threads=1
 
 Vdd vdd 0 {vdd}
@@ -10,11 +11,9 @@ Rport port p1 50
 Cblock p1 rfin 100p
 
 * LNA and coils
-Xlg rfin gate coil_lg
-Xls src 0 coil_ls
+* the front end's vdd pin carries the LNA current, and under 1 uA of start-up pull-up
 Vld vdd ld_top dc 0
-Xld ld_top lna_out coil_ld
-Xlna vdd 0 gate src lna_out bias_lna kasrx_lna
+Xfront ld_top 0 rfin lna_out bias_lna kasrx_front
 
 * bias, and the mixer into the TIA with the LO frozen
 Iref vdd iref dc 10u
@@ -25,7 +24,8 @@ Vlop lop_src 0 dc {vdd}
 Rlop lop_src lop 50
 Vlon lon_src 0 dc 0
 Rlon lon_src lon 50
-Xtia vdd 0 inp inn bbp bbn bias_tia kasrx_tia
+Xtia vdd 0 inp inn bbp bbn bias_tia lo_on kasrx_tia
+Xlo_on lo_on vdd 0 sg13g2_tiehi
 Cbbp bbp 0 2p
 Cbbn bbn 0 2p
 

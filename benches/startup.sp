@@ -1,13 +1,17 @@
-* startup of the bias and TIA
+* startup of the bias, the LNA bias loop and the TIA
+.include ../cells/kasrx_rx.spice
 
 .options num_threads=1 method=gear reltol=1e-4
 
-* bias, TIA and mixer with the LO parked, as in calibration
+* bias, LNA, TIA and mixer with the LO parked, as in calibration
 .subckt startup_chain vdd iref
 xbias vdd 0 iref lna_bias tia_bias vdd kasrx_bias
-vlna lna_bias 0 0
-xtia vdd 0 inp inn outp outn tia_bias kasrx_tia
-xmix vdd lop lon inp inn 0 kasrx_mixer
+xfront vdd 0 rfin lna_out lna_bias kasrx_front
+xcblock rfin rf_dc cap_cmim w=55u l=55u m=1
+xrant rf_dc 0 0 rsil w=2u l=13u b=0 m=1
+xtia vdd 0 inp inn outp outn tia_bias lo_on kasrx_tia
+xlo_on lo_on vdd 0 sg13g2_tielo
+xmix lna_out lop lon inp inn 0 kasrx_mixer
 xrlop lop 0 0 rsil w=2u l=13u b=0 m=1
 xrlon lon 0 0 rsil w=2u l=13u b=0 m=1
 xcl1 outp 0 cap_cmim w=36.5u l=36.5u m=1
@@ -27,7 +31,7 @@ vhigh vdd_high 0 {vdd}
 ihigh vdd_high iref_high 10u
 xhigh vdd_high iref_high startup_chain
 .ic v(xhigh.inp)={vdd} v(xhigh.inn)={vdd} v(xhigh.outp)={vdd} v(xhigh.outn)={vdd} v(xhigh.tia_bias)={vdd}
-.ic v(xhigh.xtia.tail)={vdd} v(xhigh.xtia.x1p)={vdd} v(xhigh.xtia.x1n)={vdd} v(xhigh.xtia.m1)={vdd}
+.ic v(xhigh.xtia.tail)={vdd} v(xhigh.xtia.x1p)={vdd} v(xhigh.xtia.x1n)={vdd}
 .ic v(xhigh.xtia.s4p)={vdd} v(xhigh.xtia.s4n)={vdd} v(xhigh.xtia.vcn)={vdd}
 .ic v(xhigh.xtia.zp)={vdd} v(xhigh.xtia.zn)={vdd} v(xhigh.xtia.nb)={vdd} v(xhigh.xtia.pc)={vdd}
 .ic v(xhigh.xtia.d1)={vdd} v(xhigh.xtia.d2)={vdd} v(xhigh.xtia.tc)={vdd} v(xhigh.xtia.cms)={vdd}
@@ -43,6 +47,7 @@ xheld vdd_held iref_held startup_chain
 .control
 save v(iref_ramp) v(xramp.tia_bias) v(xramp.outp) v(xramp.outn) v(iref_high) v(xhigh.tia_bias) v(xhigh.outp) v(xhigh.outn)
 save v(iref_held) v(xheld.tia_bias) v(xheld.outp) v(xheld.outn) v(xheld.xtia.x1p)
+save v(xramp.xfront.gate) v(xhigh.xfront.gate) v(xheld.xfront.gate)
 tran 5n 11u
 linearize
 let last = length(time) - 1
@@ -60,6 +65,8 @@ foreach start ramp high held
   let off = off * (off ge bias) + bias * (off lt bias)
   let pin = abs(v(x{$start}.tia_bias) - v(x{$start}.tia_bias)[last])
   let off = off * (off ge pin) + pin * (off lt pin)
+  let gate = abs(v(x{$start}.xfront.gate) - v(x{$start}.xfront.gate)[last])
+  let off = off * (off ge gate) + gate * (off lt gate)
   let k = last
   while k > 0
     if off[k] > 0.02

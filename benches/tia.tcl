@@ -1,9 +1,11 @@
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib ngspice.tcl]
-source [file join $here lib loop.tcl]
+foreach library {ngspice loop tone rbb} {
+    source [file join $here lib $library.tcl]
+}
 
 set dir [ngspice::setting DIR]
 set netlist [ngspice::inline [ngspice::setting NETLIST]]
+set top [ngspice::inline [file join $ngspice::root cells kasrx_rx.spice]]
 
 # LO at 2.440 GHz, 30 ps edges
 set lo_period [expr {1.0 / 2.44e9}]
@@ -21,22 +23,27 @@ proc subckt_lines {text name} {
     error "no subcircuit $name in the netlist"
 }
 
-# Copy of kasrx_tia with the gates of the input pair and of the cmfb sense device moved to
-# ports of their own, so that a probe can break each loop there with the bias kept.
+# Copy of kasrx_tia with the gates of the input pair, of the cmfb sense device and of the
+# first-stage loads moved to ports of their own, so that a probe can break each loop there
+# with the bias kept. The loads are the devices that drain into s4p or s4n.
 proc break_copy {text} {
     set lines [subckt_lines $text kasrx_tia]
     set header [lindex $lines 0]
     set ports [lrange $header 2 end]
-    set out [list ".subckt kasrx_tia_break $ports gp gn cg cms"]
-    set moved [dict create inp 0 inn 0 cms 0]
+    set out [list ".subckt kasrx_tia_break $ports gp gn cg cms glp gln x1p x1n"]
+    set moved [dict create inp 0 inn 0 cms 0 x1p 0 x1n 0]
     set map [dict create inp gp inn gn cms cg]
+    set loads [dict create x1p glp x1n gln]
     foreach line [lrange $lines 1 end] {
         set tokens [regexp -all -inline {\S+} $line]
         if {[llength $tokens] > 5 && [string match -nocase sg13_lv_* [lindex $tokens 5]]} {
-            set gate [lindex $tokens 2]
+            lassign $tokens name drain gate
             if {[dict exists $map $gate]} {
                 dict incr moved $gate
                 set line [join [lreplace $tokens 2 2 [dict get $map $gate]]]
+            } elseif {[dict exists $loads $gate] && $drain in {s4p s4n}} {
+                dict incr moved $gate
+                set line [join [lreplace $tokens 2 2 [dict get $loads $gate]]]
             }
         }
         lappend out $line
@@ -80,10 +87,7 @@ proc front_end {} {
 xrant rfin ant_dc 0 rsil w=2u l=13u b=0 m=1
 xcant1 ant_dc 0 cap_cmim w=55u l=55u m=1
 xcant2 ant_dc 0 cap_cmim w=55u l=55u m=1
-xlg rfin gate coil_lg
-xls src 0 coil_ls
-xld vdd lna_out coil_ld
-xlna vdd 0 gate src lna_out lna_ibias kasrx_lna
+xfront vdd 0 rfin lna_out lna_ibias kasrx_front
 }
 }
 
@@ -99,19 +103,22 @@ proc lo {running} {
     return "vlop lop_src 0 $p\nvlon lon_src 0 $n\nxrlop lop_src lop 0 rsil w=2u l=13u b=0 m=1\nxrlon lon_src lon 0 rsil w=2u l=13u b=0 m=1"
 }
 
-# R_bb transient: the 2 MHz probe over one period after 0.25 us
+# R_bb with the LO running, measured in place
+set termination [rbb::measure]
+set r_bb [dict get $termination r_bb_ohm]
+puts "r_bb_ohm = $r_bb"
 
+# bias currents and levels at the operating point, LO running
 set body "
 .options num_threads=1 method=gear reltol=1e-4
+$top
 [supplies]
 [front_end]
 [lo 1]
-xmix lna_out lop lon mp mn 0 kasrx_mixer
-vamp inp mp 0
-vamn inn mn 0
-xtia vdd_tia 0 inp inn outp outn tia_bias kasrx_tia
+xmix lna_out lop lon inp inn 0 kasrx_mixer
+xtia vdd_tia 0 inp inn outp outn tia_bias lo_on kasrx_tia
+xlo_on lo_on vdd 0 sg13g2_tiehi
 [comparator_load $netlist]
-iprobe inn inp dc 0 sin(0 2u 2e6)
 
 * rsil at this corner, for the termination of the AC runs
 vra ra 0 0.1
@@ -137,29 +144,13 @@ echo ibias_tia_ua = \$&ibias_tia
 echo ibias_dac_ua = \$&ibias_dac
 echo cm_in_v = \$&cm_in
 echo cm_out_v = \$&cm_out
-
-save v(inp) v(inn) i(vamp) i(vamn)
-tran 10p 0.75u 0.25u
-linearize v(inp) v(inn) i(vamp) i(vamn)
-let w = 2 * pi * 2e6
-let vd = v(inp) - v(inn)
-let id = (i(vamp) - i(vamn)) / 2
-let vc = mean(vd * cos(w * time))
-let vs = mean(vd * sin(w * time))
-let ic = mean(id * cos(w * time))
-let is = mean(id * sin(w * time))
-let r_bb = (vc * ic + vs * is) / (ic * ic + is * is)
-echo r_bb_ohm = \$&r_bb
 .endc
 "
-set log [ngspice::run tia_rbb $body 40]
+set log [ngspice::run tia_op $body 5]
 set figures [ngspice::figures $log]
-foreach name {rsil_100_ohm rsil_200_ohm r_bb_ohm} {
-    if {![dict exists $figures $name]} {error "tia_rbb printed no $name"}
+foreach name {rsil_100_ohm rsil_200_ohm idd_tia_ma ibias_lna_ua ibias_tia_ua ibias_dac_ua cm_in_v cm_out_v} {
+    if {![dict exists $figures $name]} {error "tia_op printed no $name"}
 }
-set r_bb [dict get $figures r_bb_ohm]
-if {$r_bb <= 0} {error "R_bb reads $r_bb ohm"}
-puts "r_bb_ohm = $r_bb"
 foreach name {idd_tia_ma ibias_lna_ua ibias_tia_ua ibias_dac_ua cm_in_v cm_out_v} {
     puts "$name = [dict get $figures $name]"
 }
@@ -191,14 +182,16 @@ set log [ngspice::run tia_ron $body 5]
 puts "ron_ohm = [ngspice::figure $log ron_ohm]"
 
 # AC: transimpedance, then Middlebrook voltage and current injection on each loop
-proc ac_body {name network} {
-    global netlist
+proc ac_body {name network lo_on} {
+    global netlist top
     return "
 .options num_threads=1
+$top
 [break_copy $netlist]
 [supplies]
 $network
-xtia vdd_tia 0 inp inn outp outn tia_bias gp gn cg cms kasrx_tia_break
+xtia vdd_tia 0 inp inn outp outn tia_bias lo_on gp gn cg cms glp gln x1p x1n kasrx_tia_break
+xlo_on lo_on vdd 0 $lo_on
 [comparator_load $netlist]
 iin inn inp dc 0 ac 1
 vzp gp inp dc 0 ac 0
@@ -207,6 +200,10 @@ vzc cg cms dc 0 ac 0
 izp 0 inp dc 0 ac 0
 izn 0 inn dc 0 ac 0 180
 izc 0 cms dc 0 ac 0
+vzlp glp x1p dc 0 ac 0
+vzln gln x1n dc 0 ac 0
+izlp 0 x1p dc 0 ac 0
+izln 0 x1n dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -243,6 +240,21 @@ alter @izc\[acmag\] = 1
 ac dec 20 10 10g
 let ti = (1 + i(vzc)) / (-i(vzc))
 wrdata ${name}_ci.data ti
+
+alter @izc\[acmag\] = 0
+alter @vzlp\[acmag\] = 0.5
+alter @vzln\[acmag\] = 0.5
+ac dec 20 10 10g
+let tv = -(v(x1p) + v(x1n)) / (v(glp) + v(gln))
+wrdata ${name}_lv.data tv
+
+alter @vzlp\[acmag\] = 0
+alter @vzln\[acmag\] = 0
+alter @izlp\[acmag\] = 0.5
+alter @izln\[acmag\] = 0.5
+ac dec 20 10 10g
+let ti = (1 + i(vzlp) + i(vzln)) / (-(i(vzlp) + i(vzln)))
+wrdata ${name}_li.data ti
 .endc
 "
 }
@@ -255,12 +267,15 @@ proc loop_of {name kind} {
     return [loop::margin [loop::column $voltage frequency] $t]
 }
 
+# open: LO parked with lo_on still high, so the inputs see neither the mixer nor the replica
+# and the feedback factor is highest; a state the SoC can leave the receiver in
 set states {
-    running {[front_end]\n$termination}
-    parked {[front_end]\n[lo 0]\nxmix lna_out lop lon inp inn 0 kasrx_mixer}
+    running sg13g2_tiehi {[front_end]\n$termination}
+    parked sg13g2_tielo {[front_end]\n[lo 0]\nxmix lna_out lop lon inp inn 0 kasrx_mixer}
+    open sg13g2_tiehi {[front_end]\n[lo 0]\nxmix lna_out lop lon inp inn 0 kasrx_mixer}
 }
-foreach {state network} $states {
-    ngspice::run tia_$state [ac_body tia_$state [subst $network]] 10
+foreach {state tie network} $states {
+    ngspice::run tia_$state [ac_body tia_$state [subst $network] $tie] 10
     set response [loop::read [file join $dir tia_${state}_z.data]]
     set frequency [loop::column $response frequency]
     set pole($state) [expr {[loop::corner $frequency [loop::column $response z]] / 1e6}]
@@ -269,16 +284,20 @@ foreach {state network} $states {
     set z0($state) [expr {[loop::magnitude [lindex [loop::column $response z] 0]] / 1e3}]
     lassign [loop_of tia_$state d] pm($state) crossover($state)
     lassign [loop_of tia_$state c] cmfb($state) cmfb_crossover($state)
+    lassign [loop_of tia_$state l] first($state) first_crossover($state)
     puts "pm_${state}_deg = $pm($state)"
     puts "cmfb_pm_${state}_deg = $cmfb($state)"
     puts "loop_${state}_mhz = [expr {$crossover($state) / 1e6}]"
     puts "cmfb_loop_${state}_mhz = [expr {$cmfb_crossover($state) / 1e6}]"
+    puts "first_cm_pm_${state}_deg = $first($state)"
+    puts "first_cm_loop_${state}_mhz = [expr {$first_crossover($state) / 1e6}]"
     puts "ugb_${state}_mhz = $ugb($state)"
     puts "zt_${state}_kohm = $z0($state)"
     puts "pole_${state}_mhz = $pole($state)"
 }
 
 puts "pole_mhz = $pole(running)"
-puts "pm_deg = [loop::worst $pm(running) $pm(parked)]"
-puts "cmfb_pm_deg = [loop::worst $cmfb(running) $cmfb(parked)]"
+puts "pm_deg = [loop::worst $pm(running) [loop::worst $pm(parked) $pm(open)]]"
+puts "cmfb_pm_deg = [loop::worst $cmfb(running) [loop::worst $cmfb(parked) $cmfb(open)]]"
+puts "first_cm_pm_deg = [loop::worst $first(running) [loop::worst $first(parked) $first(open)]]"
 puts "ugb_mhz = $ugb(parked)"

@@ -81,6 +81,7 @@ C {lab_pin.sym} 280 170 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 200 0 0 {name=l37 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 280 200 0 0 {name=l38 sig_type=std_logic lab=vdd}
 T {lna source} 330 245 0 0 0.2 0.2 {}
+T {27 fingers against 2 in M9 give 135 uA, of which the reference in kasrx_lna passes all but about 4 uA} 1110 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=M10 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
@@ -91,16 +92,16 @@ C {lab_pin.sym} 540 200 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rsil.sym} 780 200 0 0 {name=R2 w=0.5u l=1.07m model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 170 0 0 {name=l43 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 780 230 0 0 {name=l44 sig_type=std_logic lab=pa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M11 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M11 l=2u w=108u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+as=21.12p ad=21.12p ps=122.56u pd=122.56u}
 C {lab_pin.sym} 1060 230 0 0 {name=l45 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 1060 170 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l47 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1060 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M12 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M12 l=1u w=216u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+as=42.24p ad=41.04p ps=245.12u pd=236.52u}
 C {lab_pin.sym} 1320 230 0 0 {name=l49 sig_type=std_logic lab=lna}
 C {lab_pin.sym} 1320 170 0 0 {name=l50 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 1280 200 0 0 {name=l51 sig_type=std_logic lab=pa}

@@ -139,34 +139,3 @@ C {lab_pin.sym} 1620 -110 0 0 {name=l103 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1620 -50 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -80 0 0 {name=l105 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1620 -80 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {wire loads, estimated} 800 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C_tail model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l107 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 800 230 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=C_xp model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 170 0 0 {name=l109 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 900 230 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C_xn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l111 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1000 230 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C_op model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 0 {name=l113 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1100 230 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=C_on model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 0 {name=l115 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1200 230 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 200 0 0 {name=C_sn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=l117 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1300 230 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=C_rn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 0 {name=l119 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1400 230 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=C_out model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l121 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1500 230 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=C_outb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 0 {name=l123 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 1600 230 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 200 0 0 {name=C_clkb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1700 170 0 0 {name=l125 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1700 230 0 0 {name=l126 sig_type=std_logic lab=vss}

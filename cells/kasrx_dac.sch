@@ -18,12 +18,12 @@ C {ipin.sym} -600 -200 0 0 {name=p11 lab=b0}
 C {ipin.sym} -600 -160 0 0 {name=p12 lab=half}
 T {N units go to inp and 63 - N plus the fixed unit to inn, so inp - inn is 2c units (3c mV at the tia output) for code c = N - 32} -400 -700 0 0 0.25 0.25 {}
 T {half puts one more unit on inn during the search (-1.5 mV, half an lsb), and the unit is dumped to vss otherwise} -400 -670 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=MBD l=2u w=9.75u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.965p ad=1.965p ps=15.74u pd=15.74u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=MBD l=2u w=13.5u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.79p ad=2.565p ps=22.44u pd=20.34u}
 C {lab_pin.sym} -380 -370 0 0 {name=l13 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -380 -430 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 -400 0 0 {name=l15 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -380 -400 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {diode of 13 unit fingers, so 0.77 uA a unit} -400 -480 0 0 0.25 0.25 {}
+T {diode of 18 unit fingers, 0.56 uA a unit, sized for the 3.2 kOhm rf and an ota loop gain near 8} -400 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=MRP l=2u w=6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.365p ad=1.14p ps=11.14u pd=9.04u}
 C {lab_pin.sym} -380 -170 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -380 -230 0 0 {name=l18 sig_type=std_logic lab=vdd}
@@ -232,15 +232,3 @@ C {lab_pin.sym} 1700 130 0 0 {name=l177 sig_type=std_logic lab=halfb}
 C {lab_pin.sym} 1700 190 0 0 {name=l178 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 160 0 0 {name=l179 sig_type=std_logic lab=half}
 C {lab_pin.sym} 1700 160 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=C_inp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l181 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 0 430 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 400 0 0 {name=C_inn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 370 0 0 {name=l183 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 100 430 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=C_ibias model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 370 0 0 {name=l185 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 200 430 0 0 {name=l186 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=C_vbn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l187 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 300 430 0 0 {name=l188 sig_type=std_logic lab=vss}

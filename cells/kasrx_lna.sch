@@ -6,9 +6,8 @@ S {}
 E {}
 T {common source, 80 fingers of 5 um} 120 380 0 0 0.25 0.25 {}
 T {cascode gate tied to vdd} 520 90 0 0 0.25 0.25 {}
-T {1:185 mirror of ibias, sets 2.5 mA} -400 330 0 0 0.25 0.25 {}
 T {bias feed, 5.5 k} -240 120 0 0 0.25 0.25 {}
-T {bypass keeps the mirror noise off the gate} -420 470 0 0 0.25 0.25 {}
+T {bypass keeps the reference noise off the gate} -420 470 0 0 0.25 0.25 {}
 T {extra gate-source capacitance. It tunes the input to 2.44 GHz with lg and ls and sets gm Ls / Cgs near 50 ohm.} 120 520 0 0 0.25 0.25 {}
 T {estimated wire loads} 700 380 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=vdd}
@@ -27,16 +26,11 @@ C {lab_pin.sym} 420 120 0 0 {name=l5 lab=out}
 C {lab_pin.sym} 380 150 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 420 180 0 0 {name=l7 lab=drain0}
 C {lab_pin.sym} 420 150 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=M2 l=0.13u w=2.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.7344p ad=0.7344p ps=5.0u pd=5.0u}
-C {lab_pin.sym} -280 270 0 0 {name=l9 lab=ibias}
-C {lab_pin.sym} -320 300 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} -280 330 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} -280 300 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/rsil.sym} -100 200 0 0 {name=R1 w=0.5e-6 l=400e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 170 0 0 {name=l13 lab=ibias}
+C {lab_pin.sym} -100 170 0 0 {name=l13 lab=gref}
 C {lab_pin.sym} -100 230 0 0 {name=l14 lab=gate}
 C {sg13g2_pr/cap_cmim.sym} -400 420 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 390 0 0 {name=l15 lab=ibias}
+C {lab_pin.sym} -400 390 0 0 {name=l15 lab=gref}
 C {lab_pin.sym} -400 450 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 450 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 420 0 0 {name=l17 lab=gate}
@@ -53,3 +47,43 @@ C {lab_pin.sym} 900 480 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 450 0 0 {name=C6 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1000 420 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 1000 480 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=M2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {lab_pin.sym} -280 270 0 0 {name=l100 lab=dref}
+C {lab_pin.sym} -320 300 0 0 {name=l101 lab=gref}
+C {lab_pin.sym} -280 330 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} -280 300 0 0 {name=l103 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 150 0 0 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {lab_pin.sym} -280 120 0 0 {name=l104 lab=ibias}
+C {lab_pin.sym} -320 150 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} -280 180 0 0 {name=l106 lab=dref}
+C {lab_pin.sym} -280 150 0 0 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 150 0 0 {name=M4 l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.5p ad=19p ps=118.2u pd=107.6u}
+C {lab_pin.sym} -680 180 0 0 {name=l108 lab=gref}
+C {lab_pin.sym} -720 150 0 0 {name=l109 lab=dref}
+C {lab_pin.sym} -680 120 0 0 {name=l110 lab=ibias}
+C {lab_pin.sym} -680 150 0 0 {name=l111 lab=ibias}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 300 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -680 270 0 0 {name=l112 lab=gref}
+C {lab_pin.sym} -720 300 0 0 {name=l113 lab=gref}
+C {lab_pin.sym} -680 330 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} -680 300 0 0 {name=l115 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 300 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -1080 270 0 0 {name=l116 lab=kick}
+C {lab_pin.sym} -1120 300 0 0 {name=l117 lab=gref}
+C {lab_pin.sym} -1080 330 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} -1080 300 0 0 {name=l119 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 150 0 0 {name=M7 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} -1080 180 0 0 {name=l120 lab=kick}
+C {lab_pin.sym} -1120 150 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} -1080 120 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} -1080 150 0 0 {name=l123 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 450 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -1080 420 0 0 {name=l124 lab=ibias}
+C {lab_pin.sym} -1120 450 0 0 {name=l125 lab=kick}
+C {lab_pin.sym} -1080 480 0 0 {name=l126 lab=gref}
+C {lab_pin.sym} -1080 450 0 0 {name=l127 lab=vss}
+T {reference, four of the 5 um fingers of M0 (20:1)} -400 330 0 0 0.25 0.25 {}
+T {replica of M1, two of its fingers with the gate at vdd, so the reference drain sits at the voltage of drain0} -400 60 0 0 0.25 0.25 {}
+T {common gate from ibias to gref closes the loop. At 100 um it runs in weak inversion, which keeps ibias within the headroom of the bias mirror.} -900 60 0 0 0.25 0.25 {}
+T {pull-down of gref, 3 % of ibias} -800 340 0 0 0.25 0.25 {}
+T {M8 feeds gref at start-up until the reference conducts and M6 pulls kick below the 0.5 uA of M7} -1300 520 0 0 0.25 0.25 {}

@@ -105,6 +105,14 @@ proc hexcoil::square_comparison {inductance turns width space} {
     return $result
 }
 
+# area (um2) of a hexagonal winding between the outer and inner flats
+proc hexcoil::footprint {dout din} {
+    if {$din < 0 || $din >= $dout} {
+        error "inner opening $din um does not lie inside the outer $dout um"
+    }
+    return [expr {sqrt(3.0) / 2.0 * ($dout * $dout - $din * $din)}]
+}
+
 # capacitance per um of a line over the substrate (Sakurai and Tamaru), fF/um
 proc hexcoil::line_capacitance {width height thickness} {
     variable eps_f_um
@@ -112,11 +120,28 @@ proc hexcoil::line_capacitance {width height thickness} {
                                + 2.80 * pow($thickness / $height, 0.222))}]
 }
 
-proc hexcoil::design {inductance turns width space} {
-    variable pi
+# plate and fringe capacitance to the substrate in fF, dimensions in um.
+# A winding whose gaps are narrower than its height above the substrate acts
+# as one plate over its footprint. Fringe is counted only along the outer and
+# inner edges, because the turns shield each other's inner sides.
+proc hexcoil::substrate {dout din width space length} {
     variable eps_f_um
     variable height_um
     variable thickness_um
+    if {$space < $height_um} {
+        set basis footprint
+        set plate [expr {$eps_f_um * 1.15 * [footprint $dout $din] / $height_um}]
+    } else {
+        set basis trace
+        set plate [expr {$eps_f_um * 1.15 * $width * $length / $height_um}]
+    }
+    set edges [expr {2.0 * sqrt(3.0) * ($dout + $din)}]
+    set fringe [expr {$eps_f_um * 2.80 * pow($thickness_um / $height_um, 0.222) * $edges}]
+    return [dict create basis $basis plate $plate fringe $fringe]
+}
+
+proc hexcoil::design {inductance turns width space} {
+    variable pi
     variable underpass_gap_um
     variable underpass_thickness_um
     variable sheet_tm2
@@ -135,11 +160,10 @@ proc hexcoil::design {inductance turns width space} {
     set q_trace [expr {$reactance / $r_trace}]
     set r_series [expr {$q_trace > $q_limit ? $reactance / $q_limit : $r_trace}]
 
-    # substrate: plate under the metal, fringe only along the outer and inner
-    # edges of the winding, because the turns shield each other's inner sides
-    set plate [expr {$eps_f_um * 1.15 * $width * $length / $height_um}]
-    set edges [expr {2.0 * sqrt(3.0) * ($dout + $din)}]
-    set fringe [expr {$eps_f_um * 2.80 * pow($thickness_um / $height_um, 0.222) * $edges}]
+    set substrate [substrate $dout $din $width $space $length]
+    set plate_basis [dict get $substrate basis]
+    set plate [dict get $substrate plate]
+    set fringe [dict get $substrate fringe]
     set c_substrate [expr {$plate + $fringe}]
 
     # underpass: one crossing under each turn it leaves
@@ -153,7 +177,8 @@ proc hexcoil::design {inductance turns width space} {
     return [dict create inductance $inductance turns $turns width $width space $space \
                 dout $dout din $din length $length underpass $underpass \
                 r_trace $r_trace q_trace $q_trace r_series $r_series \
-                c_plate $plate c_fringe $fringe c_end $c_end c_underpass $c_underpass \
+                plate_basis $plate_basis c_plate $plate c_fringe $fringe \
+                c_end $c_end c_underpass $c_underpass \
                 srf_estimate $srf]
 }
 
@@ -164,8 +189,8 @@ proc hexcoil::subckt {name model} {
                      $turns $width $space]
     append text [format "* dout %.2f um, din %.2f um, trace %.1f um, trace-only Q %.2f at 2.44 GHz\n" \
                      $dout $din $length $q_trace]
-    append text [format "* substrate plate %.2f fF and fringe %.2f fF, split between the ends\n" \
-                     $c_plate $c_fringe]
+    append text [format "* substrate plate %.2f fF over the %s and fringe %.2f fF, split between the ends\n" \
+                     $c_plate $plate_basis $c_fringe]
     append text ".subckt $name a b\n"
     append text [format "L1 a m %.4fn\n" $inductance]
     append text [format "R1 m b %.4f\n" $r_series]

@@ -122,6 +122,41 @@ test coils-inductance-square {a square spiral of known L by the current-sheet fo
     expr {abs($computed - $expected) < 1e-9 * $expected}
 } -result 1
 
+# substrate plate over the footprint, for a 200 um hexagon with a 100 um opening:
+# sqrt(3)/2 (200^2 - 100^2) = 25980.8 um2, and 0.036301 fF/um (er 4.1) x 1.15 x 25980.8
+# / 11.23 um = 96.58 fF. A 12 um gap is wider than the height, so the plate is the
+# trace alone: 0.036301 x 1.15 x 5 um x 1000 um / 11.23 um = 18.59 fF.
+proc near {computed expected} {
+    expr {abs($computed - $expected) <= 1e-3 * abs($expected)}
+}
+
+test coils-footprint {area of a hexagonal winding between its flats} -body {
+    near [hexcoil::footprint 200 100] 25980.8
+} -result 1
+
+test coils-plate-footprint {plate over the footprint where the gaps are below the height} -body {
+    set substrate [hexcoil::substrate 200 100 5 3 1000]
+    list [dict get $substrate basis] [near [dict get $substrate plate] 96.58]
+} -result {footprint 1}
+
+test coils-plate-trace {plate under the trace alone where the gaps exceed the height} -body {
+    set substrate [hexcoil::substrate 200 100 5 12 1000]
+    list [dict get $substrate basis] [near [dict get $substrate plate] 18.59]
+} -result {trace 1}
+
+test coils-footprint-reversed {an opening larger than the outer size fails} -body {
+    hexcoil::footprint 100 200
+} -returnCodes error -match glob -result {inner opening*}
+
+foreach name {coil_lg coil_ls coil_ld} {
+    test coils-plate-$name "$name counts its footprint, which exceeds its trace" -body {
+        set model [dict get [hexcoil::models] $name]
+        set trace [expr {[dict get $model width] * [dict get $model length]}]
+        set area [hexcoil::footprint [dict get $model dout] [dict get $model din]]
+        list [dict get $model plate_basis] [expr {$area > $trace}]
+    } -result {footprint 1}
+}
+
 test coils-no-fit {a spiral that does not fit fails} -body {
     hexcoil::inductance hexagon 100 5 10 5
 } -returnCodes error -match glob -result {spiral does not fit*}

@@ -3,18 +3,15 @@
 namespace eval lna {
     variable frequency 2.44e9
     variable t0 290.0
-    variable kept {xlna_a xlg_a xls_a xld_a xbias_a}
+    variable kept {xfront_a xbias_a}
 }
 
-# one LNA with its coils and bias; suffix names the copy
+# one kasrx_front (LNA, coils and gate wire) with its bias; suffix names the copy
 proc lna::front {suffix load} {
-    set lines [list \
-        "xlg_$suffix rfin_$suffix gate_$suffix coil_lg" \
-        "xls_$suffix src_$suffix 0 coil_ls" \
-        "xld_$suffix vdd out_$suffix coil_ld" \
-        "xlna_$suffix vdd 0 gate_$suffix src_$suffix out_$suffix bias_$suffix kasrx_lna"]
+    set lines [list "xfront_$suffix vdd 0 rfin_$suffix out_$suffix bias_$suffix kasrx_front"]
     if {$load eq "stand_in"} {
-        lappend lines "iref_$suffix vdd bias_$suffix dc 10u"
+        lappend lines "* what the bias block's LNA branch supplies" \
+            "iref_$suffix vdd bias_$suffix dc 135u"
     } else {
         lappend lines \
             "iref_$suffix vdd iref_$suffix dc 10u" \
@@ -29,7 +26,8 @@ proc lna::front {suffix load} {
 # the noise, copy b has lna_out shorted to AC ground and gives Gm
 proc lna::body {load} {
     variable frequency
-    set lines [list ".options num_threads=1" "vdd vdd 0 {vdd}"]
+    set top [ngspice::inline [file join $ngspice::root cells kasrx_rx.spice]]
+    set lines [list $top ".options num_threads=1" "vdd vdd 0 {vdd}"]
 
     lappend lines \
         "vport port_a 0 dc 0 ac 1" \
@@ -47,7 +45,8 @@ proc lna::body {load} {
             "rlop lop_src lop_a 50" \
             "vlon lon_src 0 dc 0" \
             "rlon lon_src lon_a 50" \
-            "xtia_a vdd 0 inp_a inn_a outp_a outn_a tia_a kasrx_tia" \
+            "xtia_a vdd 0 inp_a inn_a outp_a outn_a tia_a lo_on_a kasrx_tia" \
+            "xlo_on_a lo_on_a vdd 0 sg13g2_tiehi" \
             "cbbp outp_a 0 2p" \
             "cbbn outn_a 0 2p"
     }
@@ -143,7 +142,7 @@ proc lna::measure {{load mixer}} {
             set source $power
         } elseif {[regexp {^\w+\.(\w+)\.} $name -> instance] && $instance in $kept} {
             set added [expr {$added + $power}]
-            if {[string match *xlna_a.xr* $name]} {
+            if {[string match *xfront_a.xlna.xr* $name]} {
                 set rsil [expr {$rsil + $power}]
             }
         }

@@ -26,21 +26,20 @@ proc rbb::measure {{amplitude 2e-6}} {
     variable probe
     set settle 0.25e-6
     set stop [expr {$settle + 1.0 / $probe}]
+    set top [ngspice::inline [file join $ngspice::root cells kasrx_rx.spice]]
     set body [join [list \
+        $top \
         "vdd vdd 0 {vdd}" \
         "iref 0 iref 10u" \
         "xbias vdd 0 iref bias_lna bias_tia bias_dac kasrx_bias" \
         "rs rfin_src 0 50" \
         "cblock rfin_src rfin 100p" \
-        "xlg rfin gate coil_lg" \
-        "xls src 0 coil_ls" \
-        "xld vdd lna_out coil_ld" \
-        "xlna vdd 0 gate src lna_out bias_lna kasrx_lna" \
+        "xfront vdd 0 rfin lna_out bias_lna kasrx_front" \
         "xmixer lna_out lop lon mixp mixn 0 kasrx_mixer" \
         [lo_sources 0] \
         "vmixp inp mixp 0" \
         "vmixn inn mixn 0" \
-        "xtia vdd 0 inp inn bbp bbn bias_tia kasrx_tia" \
+        "xtia vdd 0 inp inn bbp bbn bias_tia one kasrx_tia" \
         "xdac vdd 0 inp inn bias_dac one zero zero zero zero zero zero kasrx_dac" \
         "xhigh one vdd 0 sg13g2_tiehi" \
         "xlow zero vdd 0 sg13g2_tielo" \
@@ -73,5 +72,39 @@ proc rbb::measure {{amplitude 2e-6}} {
     if {$magnitude <= 0} {error "rbb: no probe current reached the mixer"}
     set zr [expr {($vr * $ir + $vi * $ii) / $magnitude}]
     set zi [expr {($vi * $ir - $vr * $ii) / $magnitude}]
-    return [dict create r_bb_ohm [expr {hypot($zr, $zi)}] r_bb_re $zr r_bb_im $zi]
+    set common_mode [expr {([tone::mean $data 1 $settle $stop] + [tone::mean $data 2 $settle $stop]) / 2}]
+    return [dict create r_bb_ohm [expr {hypot($zr, $zi)}] r_bb_re $zr r_bb_im $zi cm_v $common_mode]
+}
+
+# R_bb replica inside kasrx_tia, switch included: the inputs are held 2 mV apart at their own
+# common mode, and the replica's share is the change in input current when lo_on falls. The
+# OTA sees the same inputs in both states, so its outputs drop out of the difference.
+proc rbb::replica {common_mode} {
+    set body [join [list \
+        "vdd vdd 0 {vdd}" \
+        "iref 0 iref 10u" \
+        "xbias vdd 0 iref bias_lna bias_tia bias_dac kasrx_bias" \
+        "vdac vdd bias_dac 0" \
+        "vinp inp 0 [expr {$common_mode + 1e-3}]" \
+        "vinn inn 0 [expr {$common_mode - 1e-3}]" \
+        "vlo lo_src 0 {vdd}" \
+        "rlo lo_src lo_on 50" \
+        "xtia vdd 0 inp inn bbp bbn bias_tia lo_on kasrx_tia" \
+        "cbbp bbp 0 2p" \
+        "cbbn bbn 0 2p" \
+        ".options method=gear reltol=1e-4" \
+        ".control" \
+        "op" \
+        "let running = (i(vinn) - i(vinp)) / 2" \
+        "set running = \"\$&running\"" \
+        "alter vlo dc = 0" \
+        "op" \
+        "let parked = (i(vinn) - i(vinp)) / 2" \
+        "let r_replica = 2e-3 / (parked - \$running)" \
+        "echo \"r_replica = \$&r_replica\"" \
+        ".endc"] \n]
+    set log [ngspice::run replica $body 5]
+    set r_replica [ngspice::figure $log r_replica]
+    if {$r_replica <= 0} {error "rbb: replica reads $r_replica ohm"}
+    return $r_replica
 }

@@ -8,7 +8,7 @@ proc receiver::baseband_noise {r_bb frequency} {
         "vdd vdd 0 {vdd}" \
         "iref 0 iref 10u" \
         "xbias vdd 0 iref bias_lna bias_tia bias_dac kasrx_bias" \
-        "xtia vdd 0 inp inn bbp bbn bias_tia kasrx_tia" \
+        "xtia vdd 0 inp inn bbp bbn bias_tia one kasrx_tia" \
         "xdac vdd 0 inp inn bias_dac one zero zero zero zero zero zero kasrx_dac" \
         "xhigh one vdd 0 sg13g2_tiehi" \
         "xlow zero vdd 0 sg13g2_tielo" \
