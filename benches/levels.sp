@@ -47,7 +47,6 @@ xb0 b0 s0 vdd 0 sg13g2_buf_1
 xtie half vdd 0 sg13g2_tielo
 
 * wiring between blocks, estimated
-xw_gate gate 0 cparasitic c=20f
 xw_lna lna_out 0 cparasitic c=30f
 xw_inp inp 0 cparasitic c=15f
 xw_inn inn 0 cparasitic c=15f
