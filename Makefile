@@ -10,9 +10,9 @@ CONFIG := signoff/kasrx.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BUILT_COILS := $(COILS:%=build/coils/%.spice)
 
-.PHONY: all netlist coils sar test typ signoff corners crossings two-tone gds layout cal-sweep datasheet clean
+.PHONY: all netlist coils sar test typ signoff corners crossings two-tone gds merged layout cal-sweep datasheet clean
 
-all: netlist coils sar gds
+all: netlist coils sar gds merged
 
 # leaf netlists
 netlist: $(NETLISTS)
@@ -69,6 +69,15 @@ gds:
 	rm -f build/layout/kasrx_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/kasrx_core.gds || { tail -20 build/layout/magic.log >&2; exit 1; }
+
+# Magic's extraction of the drawn cells through signoff, then their parallel fingers merged into
+# one device each for the receiver's runs (signoff/kasrx.toml)
+DRAWN := kasrx_tia kasrx_comparator kasrx_dac
+
+merged: netlist gds
+	@mkdir -p build/merged
+	signoff extract signoff/core.toml $(DRAWN)
+	for cell in $(DRAWN); do python3 layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 layout: all
 	$${PYTHON_EXE:-python3} -c "import klayout.lay as lay; view = lay.LayoutView(); \

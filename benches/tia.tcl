@@ -259,12 +259,16 @@ wrdata ${name}_li.data ti
 "
 }
 
-proc loop_of {name kind} {
+proc loop_gain {name kind} {
     global dir
     set voltage [loop::read [file join $dir ${name}_${kind}v.data]]
     set current [loop::read [file join $dir ${name}_${kind}i.data]]
-    set t [loop::combine [loop::column $voltage tv] [loop::column $current ti]]
-    return [loop::margin [loop::column $voltage frequency] $t]
+    return [list [loop::column $voltage frequency] \
+        [loop::combine [loop::column $voltage tv] [loop::column $current ti]]]
+}
+
+proc loop_of {name kind} {
+    return [loop::margin {*}[loop_gain $name $kind]]
 }
 
 # open: LO parked with lo_on still high, so the inputs see neither the mixer nor the replica
@@ -284,20 +288,75 @@ foreach {state tie network} $states {
     set z0($state) [expr {[loop::magnitude [lindex [loop::column $response z] 0]] / 1e3}]
     lassign [loop_of tia_$state d] pm($state) crossover($state)
     lassign [loop_of tia_$state c] cmfb($state) cmfb_crossover($state)
-    lassign [loop_of tia_$state l] first($state) first_crossover($state)
+    # The first-stage loop is broken at the load gates, with the outer paths closed. Its return
+    # ratio at 10 Hz is printed; where it is negative (the outer path through the tail's
+    # output conductance outweighs the node's own conductance) the open loop has a right-half-
+    # plane pole, a phase margin is not defined and none is printed, so the row is unmeasured.
+    lassign [loop_gain tia_$state l] frequency_l gain_l
+    set return_l [lindex [lindex $gain_l 0] 0]
+    puts "first_cm_dc_return_${state} = $return_l"
+    if {$return_l > 0} {
+        lassign [loop::margin $frequency_l $gain_l] first($state) first_crossover($state)
+    }
     puts "pm_${state}_deg = $pm($state)"
     puts "cmfb_pm_${state}_deg = $cmfb($state)"
     puts "loop_${state}_mhz = [expr {$crossover($state) / 1e6}]"
     puts "cmfb_loop_${state}_mhz = [expr {$cmfb_crossover($state) / 1e6}]"
-    puts "first_cm_pm_${state}_deg = $first($state)"
-    puts "first_cm_loop_${state}_mhz = [expr {$first_crossover($state) / 1e6}]"
+    if {[info exists first($state)]} {
+        puts "first_cm_pm_${state}_deg = $first($state)"
+        puts "first_cm_loop_${state}_mhz = [expr {$first_crossover($state) / 1e6}]"
+    }
     puts "ugb_${state}_mhz = $ugb($state)"
     puts "zt_${state}_kohm = $z0($state)"
     puts "pole_${state}_mhz = $pole($state)"
 }
 
+# Common-mode kick on the closed first stage, LO running state: 5 uA into each of x1p and x1n
+# for 200 ns. The step and its overshoot show the first-stage common mode settling whatever
+# the sign of the return ratio above.
+set body "
+.options num_threads=1 method=gear reltol=1e-4
+$top
+[break_copy $netlist]
+[supplies]
+[front_end]
+$termination
+xtia vdd_tia 0 inp inn outp outn tia_bias lo_on gp gn cg cms glp gln x1p x1n kasrx_tia_break
+xlo_on lo_on vdd 0 sg13g2_tiehi
+[comparator_load $netlist]
+vzp gp inp 0
+vzn gn inn 0
+vzc cg cms 0
+vzlp glp x1p 0
+vzln gln x1n 0
+ikp 0 x1p pulse(0 5u 100n 1n 1n 200n 10)
+ikn 0 x1n pulse(0 5u 100n 1n 1n 200n 10)
+.control
+tran 0.5n 600n
+let cmx = (v(x1p) + v(x1n)) / 2
+meas tran x_before find cmx at=95n
+meas tran x_peak max cmx from=100n to=300n
+meas tran x_held find cmx at=299n
+meas tran x_after find cmx at=599n
+let step = 1000 * (x_held - x_before)
+let overshoot = 100 * (x_peak - x_held) / (x_held - x_before)
+let back = 1000 * (x_after - x_before)
+echo first_cm_kick_mv = \$&step
+echo first_cm_kick_overshoot_pct = \$&overshoot
+echo first_cm_kick_return_mv = \$&back
+.endc
+"
+set log [ngspice::run tia_kick $body 10]
+foreach name {first_cm_kick_mv first_cm_kick_overshoot_pct first_cm_kick_return_mv} {
+    puts "$name = [ngspice::figure $log $name]"
+}
+
 puts "pole_mhz = $pole(running)"
 puts "pm_deg = [loop::worst $pm(running) [loop::worst $pm(parked) $pm(open)]]"
 puts "cmfb_pm_deg = [loop::worst $cmfb(running) [loop::worst $cmfb(parked) $cmfb(open)]]"
-puts "first_cm_pm_deg = [loop::worst $first(running) [loop::worst $first(parked) $first(open)]]"
+if {[array size first] == 3} {
+    puts "first_cm_pm_deg = [loop::worst $first(running) [loop::worst $first(parked) $first(open)]]"
+} else {
+    puts "note: first_cm_pm_deg not printed: the first-stage return ratio is negative at 10 Hz in [expr {3 - [array size first]}] of 3 states"
+}
 puts "ugb_mhz = $ugb(parked)"

@@ -27,11 +27,12 @@ test or run that covers it. Figures are from the schematic at typ unless a corne
      - fails nf_dsb (false pass), model_agreement
      - R_bb is measured with the LO running, in place with the TIA connected, and the baseband
        .noise and the TIA AC are terminated by it. Measured in place it read 135 ohm at typ with the
-       first TIA and 258 ohm with the present one, which has 10 pF at each input, against 287 ohm
-       with ideal sources holding the TIA inputs (doc/failures.rst).
-     - rx r_bb_ohm; tia pole_mhz and r_bb_ohm. The model and model_error_db are not built yet,
-       and the comparison of the pole against a two-tone transient has not been run; both are in
-       signoff/pending.
+       first TIA and 258 ohm with the next one, which had 10 pF at each input, against 287 ohm
+       with ideal sources holding the TIA inputs; the present TIA gives 265.5 ohm (tia bench at
+       typ on the schematic) (Design failures, Receiver and benches).
+     - rx r_bb_ohm; tia pole_mhz and r_bb_ohm. The two-tone transient with the LO running gave
+       a pole of 1.485 MHz at typ on the schematic against the tia bench's 1.483 MHz
+       (Crossings of the ranges). The model and model_error_db are not built yet (signoff/pending).
    * - 3
      - The gain budget counted 2 Rf for a balanced return that the single-ended feed lacks, and a
        40 mS LNA cannot be matched with a 0.7 nH source coil.
@@ -48,8 +49,10 @@ test or run that covers it. Figures are from the schematic at typ unless a corne
      - rsil and cap_cmim spread RfCf 2.4:1 against the 2:1 pole window, so a crossing of fast
        passives and -40 C misses channel_pole.
      - fails channel_pole at a crossing
-     - Not handled in this first cut: the crossings are run with the corners.
-     - tia bench at the crossings, not yet run; listed in signoff/pending.
+     - Not handled yet: the crossings run confirmed it, 2.454 MHz at ss, bcs, -40 C and 1.08 V
+       and 0.994 MHz at ss, wcs, 85 C and 1.08 V; a trimmed or tracking Rf Cf is needed.
+     - tia bench at the four crossings (Crossings of the ranges); the miss is listed in
+       signoff/pending.
    * - 6
      - With the PMOS input pair, a TIA whose inputs and outputs start near vdd has a second DC state
        with both stages off.
@@ -103,3 +106,93 @@ test or run that covers it. Figures are from the schematic at typ unless a corne
        calibration on transistors with about 16 LSB of offset forced through resistors.
      - dac bench with rows dac_lsb, dac_range_low and dac_range_high; offset bench with
        force = 1 and the row offset_forced (12 mV).
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block on transistors at the three locked corners, was then read as a
+design review reads a design: netlists, benches and the logs of the sign-off run (40 offset
+seeds, s11), and the revised plan was read for failures at limits, mode changes and budgets.
+Work was by reading and arithmetic; each finding was checked against the kit's files or the
+run's logs before the plan changed. The numbering goes on from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - 11
+     - With the LO parked the OTA offset reaches the output with a noise gain of one, so the
+       pre-trim offsets were at most 1.6 mV and the final code was 0 in 38 of 40 seeds. With the
+       LO running the same offset sees 1 + 2 Rf / R_bb, about 17, and stayed untrimmed.
+     - operating offset uncorrected
+     - Port lo_on and an rsil replica of R_bb with an NMOS switch across inp and inn while lo_on
+       is low (kasrx_tia); the residual is read with the replica in place.
+     - offset bench with the replica at every corner and 20 seeds at slow and fast; rx prints
+       running_offset_mv and r_replica_ohm beside r_bb_ohm. The cal-sweep of the running
+       residual is not built yet (signoff/pending).
+   * - 12
+     - The TIA held 80,300 um2 of MIM and the channel 83,600 um2, so I and Q would take 95 % of
+       the kit's recommended MIM area for a chip.
+     - impractical to integrate
+     - Rf 3.2 kOhm, Cf about 28 pF a side, Miller capacitors 50 um square.
+     - rules bench on the drawn TIA, row tia_mim_area: 57,320.72 um2 against 57,692 um2.
+   * - 13
+     - The LNA current was a 1:185 mirror of one 2.16 x 0.13 um device, about 10 % sigma, and no
+       s11 run used mismatch.
+     - margin on s11, nf_dsb
+     - Reference of four of the main device's own unit fingers (about 20:1), its drain held like
+       the main device's by a cascode replica and a common-gate loop (kasrx_lna).
+     - row s11_mismatch, 20 fixed seeds at slow: -16.77 to -15.15 dB on the schematic.
+   * - 14
+     - The first-stage common-mode resistors were 14.2 mm of rsil each, and the loop they closed
+       had no stability figure.
+     - impractical to draw; stability unshown
+     - Split first-stage loads (diode-connected and cross-coupled halves), no resistor; the
+       longest rsil is now the 1.42 mm replica.
+     - tia bench prints the first-stage loop's return ratio and phase margin in each LO state,
+       row first_cm_phase_margin, and a common-mode kick transient. At ss, wcs, 85 C and 1.08 V
+       the return ratio is negative (Crossings of the ranges), listed in signoff/pending.
+   * - 15
+     - At Cf = 30 pF the channel still held 63,100 um2 of MIM, since the 10 pF input capacitors
+       must stay.
+     - budget does not close
+     - As 12.
+     - As 12.
+   * - 16
+     - The LSB follows rsil Rf against the current reference, so an LSB of exactly 3.0 mV at typ
+       gives 2.61 mV at slow.
+     - fails dac_lsb
+     - LSB centred near 3.13 mV at typ (bias diode of 18 unit fingers).
+     - dac bench at every corner, rows dac_lsb, dac_range_low and dac_range_high.
+   * - 17
+     - The replica tracks the running R_bb only to about 30 % over the corners, which leaves part
+       of the operating offset untrimmed.
+     - margin on the running residual
+     - Tracking stated; rx prints r_replica_ohm beside r_bb_ohm.
+     - rx at every corner. The model's parked-with-replica state and the cal-sweep's running
+       residual are not built yet (signoff/pending).
+   * - 18
+     - Miller capacitors at a tenth would make the TIA oscillate in the R_bb transient, which
+       ends in a crash, and a crash is no catch.
+     - planted fault not a catch
+     - The planted fault draws the Miller capacitors at half their area, in the schematic and the
+       layout script.
+     - fault miller_half on tia_phase_margin (signoff/kasrx.toml).
+   * - 19
+     - The source coil at half its inductance moves S11 only to about -10 dB, and the model takes
+       its Gm from the faulted block.
+     - planted fault not a reliable catch
+     - The planted fault exchanges the gate and source coils; no fault aims at rx.
+     - fault coil_swap on s11 (signoff/kasrx.toml); s11 read -4.8 dB at typ with it.
+   * - 20
+     - The crossings planned with tt transistors were not passives against transistors, and no
+       run had the LO running at ss, wcs, 85 C and 1.08 V.
+     - unshown worst case
+     - Crossings ss with wcs at 85 C and 1.08 V, ff with bcs at 85 C and 1.08 V, ss with bcs at
+       -40 C and 1.08 V, ff with wcs at -40 C and 1.32 V.
+     - make crossings, recorded in Crossings of the ranges.

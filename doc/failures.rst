@@ -22,6 +22,18 @@ LNA current 3.3 mA instead of 2.5 mA
    The ratio was set to 1:185 at typ. The current still follows the corner (2.05 mA at slow,
    3.04 mA at fast, s11 bench), because M0's drain sits about 0.1 V above the mirror diode's.
 
+LNA current resting on one small mirror device
+   The 1:185 mirror of the entry above was a single 2.16 x 0.13 um device, whose threshold
+   mismatch moved the LNA current by about 10 % sigma. The reference is now four of the main
+   device's own 5 um unit fingers (about 20:1), with a cascode replica and a common-gate loop
+   holding its drain as the main device's is held. The s11 bench over 20 seeds at slow gave
+   -16.77 to -15.15 dB.
+
+Coil self-resonance counted from the trace area only
+   With 3 um gaps under a height of about 11 um above the substrate, the whole footprint of the
+   winding acts as the plate. Counting it lowered the self-resonance of coil_lg from 11.24 GHz
+   to 10.46 GHz (coils bench), still above the 10 GHz limit, so the coils were kept.
+
 LNA noise factor referred to the wrong temperature
    The port resistor of the .noise run sits at the circuit temperature, while F is defined at
    290 K. The ratio of LNA to source noise is now scaled by T/290 K.
@@ -85,6 +97,30 @@ DAC LSB at slow 2.699 mV against at least 2.7 mV
    Rf was raised from 287 um to 294 um of rsil (about 2.05 kOhm), which centres the LSB between
    slow (2.76 mV) and fast (3.21 mV) in the dac bench.
 
+First-stage common-mode resistors 14.2 mm long
+   The 100 kOhm resistors of the entry above were 14.2 mm of 0.5 um rsil each, about
+   10,000 um2 each when folded. The first-stage loads are now split in halves: diode-connected
+   cascoded halves hold the common mode with their gm, and cross-coupled halves cancel their
+   differential conductance, so no resistor is needed.
+
+Inner common-mode loop regenerative again with the cross-coupled loads
+   Without the resistors the first-stage node keeps only the tiny conductance of cascoded
+   devices, and the path from the output common mode through Rf, the input common mode and the
+   tail's output conductance outweighed it: the return ratio at the load gates read negative at
+   DC. A 2 um tail (lower output conductance) and a wider CMFB pair (more loop gain holding the
+   output common mode) made it positive at the locked corners. At ss, wcs, 85 C and 1.08 V it is
+   still negative, -67 at 10 Hz in the crossings run, though the closed first stage settles
+   without overshoot; see Crossings of the ranges.
+
+MIM area of one channel 83,600 um2
+   Rf went to 3.2 kOhm of rsil and Cf to about 28 pF a side, and the Miller capacitors from
+   about 70 to 50 um square, which brought the drawn TIA to 57,321 um2 of MIM (rules bench).
+
+DAC LSB off target after the Rf change
+   The OTA's DC loop gain of about 9 with R_bb at the inputs makes the LSB fall short of
+   Rf times the unit current. The bias diode went from 13 to 18 unit-sized fingers, which gave
+   3.17 mV at typ in the dac bench.
+
 Comparator, DAC and SAR
 -----------------------
 
@@ -118,6 +154,20 @@ R_bb read twice its value with ideal sources at the TIA inputs
 Calibration phase of the rx run took minutes
    The RF tone ran through calibration and held the time step near 20 ps. The tone now starts
    with the LO, and the parked phase takes about a minute at typ.
+
+Levels bench without an operating point
+   A wire-load capacitor was left on the LNA gate net after that net moved into kasrx_front, so
+   the bench's node had no DC path and every op failed at the crossings. The stray line was
+   removed.
+
+Receiver transient ten times slower on the extracted core
+   Magic writes every gate finger of the drawn cells as a transistor of its own, 558 instances
+   in the extracted kasrx_tia against 54 in its schematic. The rx transient at typ then advanced
+   about 0.1 ns of simulated time a second with the LO running, which would have taken over three
+   hours against the bench's 80 minutes. layout/fingers.py merges the fingers of each device
+   (same model, length, finger width and nets) into one instance with ng fingers and summed
+   widths, areas and perimeters, as the schematic has them, and signoff/kasrx.toml simulates that
+   netlist; every capacitor of the extraction is kept.
 
 Comparison in the offset deck read as a file name
    ngspice's control language takes '>' as output redirection, so a code decoded with '>' wrote a

@@ -75,17 +75,30 @@ holds it.
 The project needs the sign-off tool `signoff`, which judges every figure against the
 specification's limits; its last line is the verdict, and only SIGNOFF PASS is signed off. It also
 needs ngspice 45 with the XSPICE d_cosim library for Icarus Verilog (ivlng), Icarus Verilog, xschem,
-tclsh 8.6 with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
+Magic, Netgen and KLayout, tclsh 8.6 with tcllib, a Python with the klayout module in $PYTHON_EXE
+(for the rule script and the layout plot), and the IHP SG13G2 PDK under $PDK_ROOT (default
+/opt/pdk).
 
 The main job, the whole receiver at 27 C and 1.2 V (calibration with the LO parked, then a
 2.441 GHz tone at -50 dBm available from 50 ohm against a 2.440 GHz LO, the 1 MHz output measured
-over 1 us after 0.5 us):
+over 1 us after 0.5 us), on the extracted core:
 
     make typ
 
 The tests:
 
     make test
+
+Other targets:
+
+| target | what it runs |
+|---|---|
+| make gds | layout/core.tcl in Magic, which draws kasrx_tia, kasrx_comparator and kasrx_dac from the kit's device generators and places them in kasrx_core (build/layout/kasrx_core.gds) |
+| make merged | Magic's extraction of the three drawn cells through `signoff extract` (capacitance only), then layout/fingers.py, which writes each device's parallel fingers as one instance (build/merged), the netlists that signoff/kasrx.toml simulates |
+| make layout | the plot of the core in doc/core_layout.png, then signoff on signoff/core.toml (DRC, LVS, extraction and the rows on each extracted cell) and on signoff/kasrx.toml |
+| make corners | the locked corners and the fixed-seed mismatch runs, then the results table |
+| make crossings | each block's shortest bench at the four crossings of the ranges (crossings/kasrx_crossings.toml), kept out of CI |
+| make two-tone | the channel pole from a two-tone transient with the LO running, at typ (crossings/kasrx_two_tone.toml), kept out of CI |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, builds everything from source, runs
 the tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
@@ -98,9 +111,11 @@ the tests, runs `signoff run` on each configuration in signoff/ and prints signo
 | coils/ | hexcoil.tcl, which writes the coil models coil_lg, coil_ls and coil_ld, and the L and Q routine lq.tcl |
 | rtl/ | the SAR search in SystemVerilog |
 | benches/ | ngspice decks and Tcl command benches; benches/lib holds the measurement routines |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | tcltest files for every measurement routine; tests/cases holds their inputs |
-| doc/ | the design review table and the record of design failures |
+| layout/ | core.tcl, the Magic script of the drawn core; rules.py, the KLayout script of the project's own rule measurements; fingers.py, which merges the parallel fingers of the extracted netlists |
+| signoff/ | the sign-off configurations of the receiver and the drawn core, the locked limits and the list of open items |
+| crossings/ | the configurations of the crossings run and the two-tone run, kept out of CI |
+| tests/ | tcltest files for every measurement routine; tests/cases holds their inputs; tests/faults the planted faults |
+| doc/ | the design review table, the record of design failures, the crossings record and the plot of the core |
 
 The leaf schematics of the mixer, TIA, bias, comparator and DAC were first typed out by short
 placement scripts that are not part of the project. The schematics themselves are the maintained
