@@ -50,7 +50,8 @@ set body [join [list \
     "* breakpoints every 10 ps once the LO runs, so the RF tone is resolved" \
     "vtick tick 0 pulse(0 1 $lo_start 10p 10p 0 20p)" \
     "rtick tick 0 1k" \
-    ".options method=gear reltol=1e-4" \
+    "* KLU: the extracted coupling capacitors made the default solver's factoring the larger cost" \
+    ".options method=gear reltol=1e-4 klu" \
     ".tran 1n $window_stop 0 1n" \
     ".control" \
     "set wr_singlescale" \

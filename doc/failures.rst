@@ -167,7 +167,13 @@ Receiver transient ten times slower on the extracted core
    hours against the bench's 80 minutes. layout/fingers.py merges the fingers of each device
    (same model, length, finger width and nets) into one instance with ng fingers and summed
    widths, areas and perimeters, as the schematic has them, and signoff/kasrx.toml simulates that
-   netlist; every capacitor of the extraction is kept.
+   netlist; every capacitor of the extraction is kept. The rx transient at typ then took 53
+   minutes, still twice the schematic's, and the slow corner came within minutes of the bench's
+   time-out in CI. Profiling 60 ns of the R_bb transient showed the same number of time points
+   as the schematic but twelve times its matrix factoring time (18.0 s against 1.4 s, 949
+   equations against 574), from the coupling capacitors. The rx and R_bb transients now use
+   ngspice's KLU solver, which ran the same 60 ns in 36.6 s against 60.6 s, with the input
+   voltages within 9 uV of the default solver's.
 
 Comparison in the offset deck read as a file name
    ngspice's control language takes '>' as output redirection, so a code decoded with '>' wrote a
