@@ -173,7 +173,11 @@ Receiver transient ten times slower on the extracted core
    as the schematic but twelve times its matrix factoring time (18.0 s against 1.4 s, 949
    equations against 574), from the coupling capacitors. The rx and R_bb transients now use
    ngspice's KLU solver, which ran the same 60 ns in 36.6 s against 60.6 s, with the input
-   voltages within 9 uV of the default solver's.
+   voltages within 9 uV of the default solver's. With KLU the operating point of some runs
+   first warns of a singular matrix and then completes by gmin stepping; the benches' log check
+   had taken every such line for a failure, so the rx and tia benches failed at typ in CI. The
+   check now passes such a warning only where ngspice reports afterwards that the stepping
+   completed (tests/ngspice.test).
 
 Comparison in the offset deck read as a file name
    ngspice's control language takes '>' as output redirection, so a code decoded with '>' wrote a

@@ -67,10 +67,18 @@ proc ngspice::run {name body {minutes 30}} {
     if {$status} {
         error "ngspice $name failed ($message), see $log"
     }
+    check $name $text $log
+    return $text
+}
+
+# Fails on any simulator error in a log. A singular-matrix warning passes only where ngspice
+# says afterwards that gmin or source stepping completed, which is how its operating point
+# recovers (the KLU solver warns so on the first try at some PSP noise nodes); a singular
+# matrix that is not recovered ends in an error line or an aborted run, which fail here too.
+proc ngspice::check {name text log} {
     foreach pattern {
         {(?i)^\s*error}
         {(?i)timestep too small}
-        {(?i)singular matrix}
         {(?i)measure.*failed}
         {(?i)no such vector}
         {(?i)simulation\(s\) aborted}
@@ -81,7 +89,14 @@ proc ngspice::run {name body {minutes 30}} {
             error "ngspice $name: '$line', see $log"
         }
     }
-    return $text
+    foreach {place} [regexp -all -indices -line -inline {^.*singular matrix.*$} $text] {
+        set line [string range $text {*}$place]
+        set after [string range $text [lindex $place 1] end]
+        if {![regexp -nocase {warning} $line]
+            || ![regexp -nocase -line {^\s*Note: (Dynamic gmin|Source) stepping completed} $after]} {
+            error "ngspice $name: '$line', see $log"
+        }
+    }
 }
 
 # "name = number" lines of a log, as a dict
