@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by reading and arithmetic. A second reading of the plan and the specification added two
 cases. Each row gives the failing case, its severity, the fix or the reason for none, and the
-test or run that covers it. Figures are from the schematic at typ unless a corner is named.
+test or run that covers it. Figures of rows 1 to 10 and A and B are from the schematic at typ unless a corner is named;
+rows 11 to 20 name their netlist.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +133,9 @@ run's logs before the plan changed. The numbering goes on from the table above.
      - operating offset uncorrected
      - Port lo_on and an rsil replica of R_bb with an NMOS switch across inp and inn while lo_on
        is low (kasrx_tia); the residual is read with the replica in place.
-     - offset bench with the replica at every corner and 20 seeds at slow and fast; rx prints
-       running_offset_mv and r_replica_ohm beside r_bb_ohm. The cal-sweep of the running
+     - offset bench with the replica at every corner and 20 seeds at slow and fast (residual at
+       most 3.31 mV over the 40 seeds, extracted core); rx prints running_offset_mv and
+       r_replica_ohm beside r_bb_ohm (R_bb 259.9 ohm against a replica of 269.2 ohm at typ). The cal-sweep of the running
        residual is not built yet (signoff/pending).
    * - 12
      - The TIA held 80,300 um2 of MIM and the channel 83,600 um2, so I and Q would take 95 % of
@@ -168,7 +170,9 @@ run's logs before the plan changed. The numbering goes on from the table above.
        gives 2.61 mV at slow.
      - fails dac_lsb
      - LSB centred near 3.13 mV at typ (bias diode of 18 unit fingers).
-     - dac bench at every corner, rows dac_lsb, dac_range_low and dac_range_high.
+     - dac bench at every corner, rows dac_lsb, dac_range_low and dac_range_high: LSB 3.23,
+       2.84 and 3.25 mV at typ, slow and fast on the extracted core. At two crossings it misses
+       (Crossings of the ranges, signoff/pending).
    * - 17
      - The replica tracks the running R_bb only to about 30 % over the corners, which leaves part
        of the operating offset untrimmed.

@@ -27,48 +27,68 @@ mixer, TIA, DAC and comparator on the same LNA output.
 
 ## Results
 
-Each figure below is from the schematic with the coil models, junction areas and estimated wire
-loads; no layout has been extracted yet and the real-number model is not built yet. The
-bench that made each is named in the last column. Rows not met are listed in signoff/pending with
-their figures.
+All figures below are from one run of `.ci/run` on a clean clone of commit f74b33e, started at
+15:04 UTC on 2026-12-25 on 8 cores. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The TIA, comparator and DAC are
+drawn (layout/core.tcl); wherever a bench simulates one of them it runs Magic's extraction of its
+layout, capacitance only, with each device's parallel fingers merged into one instance
+(layout/fingers.py). Such figures are marked extracted. The LNA, mixer, bias and coils have no
+layout, so signoff's own table says "on the schematic" for every row that includes them; figures
+marked schematic ran no drawn cell. The real-number model is not built yet. Rows not met are
+listed in signoff/pending with their figures.
 
-All figures are from one run of `.ci/run` on a clean clone of commit 6176630, with its
-`signoff run signoff/kasrx.toml` started at 07:12 UTC on 2026-12-25 (32 minutes on 8 cores), on
-the schematic. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and
-fast (ff, 1.32 V, 85 C, bcs passives).
+| row | limit | typ | slow | fast | netlist | bench |
+|---|---|---|---|---|---|---|
+| conversion gain, pin voltage to differential baseband | at least 28 dB | 44.25 dB | 42.11 dB | 45.14 dB | extracted | rx |
+| conversion gain from the source EMF | | 36.69 dB | 34.57 dB | 37.78 dB | extracted | rx |
+| S11 over 2.40 to 2.48 GHz | at most -10 dB | -14.99 dB | -15.64 dB | -14.85 dB | schematic | s11 |
+| S11, 20 fixed seeds at slow | at most -10 dB | | -16.76 to -15.13 dB | | schematic | s11 |
+| double-sideband NF at 1 MHz (estimate) | at most 7 dB (stretch 6 dB) | 4.29 dB | 3.93 dB | 4.68 dB | extracted | rx |
+| residual offset, 20 seeds at 1.08 V and 85 C, LO parked with the replica | at most 12 mV (stretch 6 mV) | | 3.31 mV, worst of 40 at slow and fast | | extracted | offset |
+| running offset, LO running, no mismatch | | -0.04 mV | -0.03 mV | -0.02 mV | extracted | rx |
+| calibration cycles | at most 64 | 63 | 63 | 63 | extracted | offset |
+| residual offset with 16 LSB forced | at most 12 mV | 1.38 mV | 1.10 mV | 1.67 mV | extracted | offset |
+| supply current, LO running | at most 11 mA | 4.48 mA | | | extracted | rx |
+| lowest coil self-resonance | above 10 GHz | 10.46 GHz | 10.46 GHz | 10.46 GHz | schematic | coils |
+| channel pole | 1 to 2 MHz | 1.46 MHz | 1.51 MHz | 1.55 MHz | extracted | tia |
+| TIA phase margin, lowest of LO running, parked and parked with lo_on high | at least 45 deg | 58.5 deg | 60.0 deg | 59.2 deg | extracted | tia |
+| CMFB phase margin | at least 45 deg | 58.7 deg | 61.9 deg | 57.8 deg | extracted | tia |
+| first-stage common-mode phase margin | at least 45 deg | 107.3 deg | 120.4 deg | 109.2 deg | extracted | tia |
+| start-up settling | at most 5 us | 0.77 us | 0.74 us | 0.78 us | extracted | startup |
+| R_bb with the LO running | | 259.9 ohm | 268.5 ohm | 235.7 ohm | extracted | rx |
+| R_bb replica in kasrx_tia | | 269.2 ohm | 264.6 ohm | 269.5 ohm | extracted | rx |
+| DAC LSB | 2.7 to 3.3 mV | 3.23 mV | 2.84 mV | 3.25 mV | extracted | dac |
+| DAC span, code 0 to -32 | at least 86.4 mV | 103.4 mV | 90.9 mV | 103.8 mV | extracted | dac |
+| DAC span, code 0 to +31 | at least 83.7 mV | 100.2 mV | 88.1 mV | 100.6 mV | extracted | dac |
+| TIA input minus output common mode over codes | within 20 mV | -2.7 mV | 1.6 mV | -6.1 mV | extracted | levels |
+| mixer switch Ron over codes | at most 30 ohm | 11.8 ohm | 19.9 ohm | 9.2 ohm | extracted | levels |
+| comparator offset sigma, 20 seeds | at most 1.5 mV | 0.58 mV | | | extracted | comparator |
+| MIM drawn in kasrx_tia | at most 57,692 um2 | 57,320.72 um2 | | | layout | rules |
+| LU.b and wide-line spacing violations in the three cells | 0 | 0 and 0 | | | layout | rules |
+| comparator systematic offset, both polarities, no mismatch | at most 0.5 mV | 0.055 mV | 0.215 mV | 0.187 mV | extracted | core_comparator |
+| DAC differential nonlinearity, codes 0 to 63 | at most 0.5 LSB | 0.016 LSB | 0.025 LSB | 0.012 LSB | extracted | core_dac |
+| pole of the extracted TIA alone, 258 ohm across its inputs | 1 to 2 MHz | 1.45 MHz | 1.49 MHz | 1.58 MHz | extracted | core_tia |
+| model conversion gain against the transistors | at most 1 dB | not built | | | | rx |
+| SAR bench, reset test and flow | | not built | | | | sar, flow |
 
-| row | limit | typ | slow | fast | bench |
-|---|---|---|---|---|---|
-| conversion gain, pin voltage to differential baseband | at least 28 dB | 40.51 dB | 38.12 dB | 41.72 dB | rx |
-| conversion gain from the source EMF | | 33.18 dB | 30.50 dB | 34.90 dB | rx |
-| S11 over 2.40 to 2.48 GHz | at most -10 dB | -15.74 dB | -15.27 dB | -16.37 dB | s11 |
-| double-sideband NF at 1 MHz (estimate) | at most 7 dB (stretch 6 dB) | 4.27 dB | 4.24 dB | 4.36 dB | rx |
-| residual offset, 20 seeds at 1.08 V and 85 C | at most 12 mV (stretch 6 mV) | | 2.44 mV, worst of 40 at slow and fast | | offset |
-| calibration cycles | at most 64 | 63 | 63 | 63 | offset |
-| residual offset with 16 LSB forced | at most 12 mV | 1.55 mV | 0.65 mV | 1.53 mV | offset |
-| supply current, LO running | at most 11 mA | 4.44 mA | 3.81 mA | 5.14 mA | rx |
-| lowest coil self-resonance | above 10 GHz | 11.24 GHz | 11.24 GHz | 11.24 GHz | coils |
-| channel pole | 1 to 2 MHz | 1.52 MHz | 1.57 MHz | 1.63 MHz | tia |
-| TIA phase margin, lower of LO running and parked | at least 45 deg | 51.6 deg | 53.9 deg | 52.9 deg | tia |
-| CMFB phase margin | at least 45 deg | 111.9 deg | 104.9 deg | 115.4 deg | tia |
-| start-up settling | at most 5 us | 0.38 us | 0.46 us | 0.38 us | startup |
-| R_bb with the LO running | | 258 ohm | 265 ohm | 230 ohm | rx |
-| DAC LSB | 2.7 to 3.3 mV | 3.12 mV | 2.76 mV | 3.21 mV | dac |
-| DAC span, code 0 to -32 | at least 86.4 mV | 99.8 mV | 88.4 mV | 102.8 mV | dac |
-| DAC span, code 0 to +31 | at least 83.7 mV | 96.7 mV | 85.7 mV | 99.6 mV | dac |
-| TIA input minus output common mode over codes | within 20 mV | -1.6 mV | 1.9 mV | -4.3 mV | levels |
-| mixer switch Ron over codes | at most 30 ohm | 11.7 ohm | 18.9 ohm | 9.2 ohm | levels |
-| comparator offset sigma, 20 seeds | at most 1.5 mV | 0.66 mV | | | comparator |
-| model conversion gain against the transistors | at most 1 dB | not built | | | rx |
-| SAR bench, reset test and flow | | not built | | | sar, flow |
-
-The verdict of that run was SIGNOFF OPEN: everything that failed is on the pending list.
+The last three measured rows are those of signoff/core.toml, which also ran DRC in the kit's
+KLayout deck (no error), LVS with netgen (kasrx_tia, kasrx_comparator and kasrx_dac match) and
+the extraction; its verdict was SIGNOFF PASS. The drawn cells measure 124,871 um2 (kasrx_tia),
+9,380 um2 (kasrx_dac) and 2,339 um2 (kasrx_comparator). The verdict of signoff/kasrx.toml was
+SIGNOFF OPEN: everything that failed is on the pending list. The baseband output at -50 dBm was
+135, 106 and 153 mV differential at typ, slow and fast.
 
 The NF is an estimate: ngspice has no periodic noise analysis, so the LNA's .noise at 2.44 GHz and
 the baseband .noise at 1 MHz, terminated by the measured R_bb, are combined through the measured
-conversion gain and referred to the source EMF. The OTA's unity-gain bandwidth with the LO parked
-is 133, 136 and 124 MHz at typ, slow and fast, below the 150 MHz of the first-cut target; no row
-holds it.
+conversion gain and referred to the source EMF.
+
+Each block's shortest bench was also run once at the four crossings of the ranges, on the
+schematic, by `make crossings`; the channel pole, the first-stage common-mode loop, the DAC LSB
+and range and the switch Ron miss there, and those misses are on the pending list. The record
+is in Crossings of the ranges, which also compares the channel pole from a two-tone transient
+(1.485 MHz) with the tia bench's (1.483 MHz).
+
+![drawn core](doc/core_layout.png)
 
 ## Set-up
 
@@ -123,9 +143,11 @@ sources. They join devices by net labels, with no drawn wires.
 
 ## CPU time
 
-One rx run at typ in the CI run above took 32.4 minutes of wall-clock time, with the machine's 8
-cores shared among that run's other benches: 26.2 minutes for the receiver transient (calibration
-with the LO parked, then 1.5 us with the LO running), 6.1 minutes for the transient that measures
-R_bb, and seconds for the two noise runs. ngspice runs on one thread, so its CPU time is at most
-these figures. The rx bench's limit is set to 80 minutes from this measurement. The whole CI run
-took 32.5 minutes on 8 cores, 139 minutes of CPU time in all.
+The CI run above took 59.4 minutes of wall-clock time on 8 cores and 274 minutes of CPU time in
+all (`time .ci/run`). The rx bench is its critical path: at typ it took 47.4 minutes, of which
+37.4 minutes were the receiver transient (calibration with the LO parked, then 1.5 us with the LO
+running) and 9.8 minutes the transient that measures R_bb, with seconds for the two noise runs;
+slow and fast took 44.8 and 45.6 minutes. These ran on the extracted core with the KLU solver
+(Design failures, Receiver and benches). ngspice runs on one thread, so its CPU time is at most
+these figures. The rx bench's limit is 80 minutes. The planted faults reran their rows in 9.8
+minutes (signoff/kasrx.toml) and 41 s (signoff/core.toml).
