@@ -149,7 +149,7 @@ run's logs before the plan changed. The numbering goes on from the table above.
      - margin on s11, nf_dsb
      - Reference of four of the main device's own unit fingers (about 20:1), its drain held like
        the main device's by a cascode replica and a common-gate loop (kasrx_lna).
-     - row s11_mismatch, 20 fixed seeds at slow: -16.77 to -15.15 dB on the schematic.
+     - row s11_mismatch, 20 fixed seeds at slow: -16.76 to -15.13 dB on the schematic (CI run of f74b33e).
    * - 14
      - The first-stage common-mode resistors were 14.2 mm of rsil each, and the loop they closed
        had no stability figure.

@@ -27,7 +27,7 @@ LNA current resting on one small mirror device
    mismatch moved the LNA current by about 10 % sigma. The reference is now four of the main
    device's own 5 um unit fingers (about 20:1), with a cascode replica and a common-gate loop
    holding its drain as the main device's is held. The s11 bench over 20 seeds at slow gave
-   -16.77 to -15.15 dB.
+   -16.76 to -15.13 dB in the CI run of f74b33e.
 
 Coil self-resonance counted from the trace area only
    With 3 um gaps under a height of about 11 um above the substrate, the whole footprint of the
