@@ -176,8 +176,13 @@ Receiver transient ten times slower on the extracted core
    voltages within 9 uV of the default solver's. With KLU the operating point of some runs
    first warns of a singular matrix and then completes by gmin stepping; the benches' log check
    had taken every such line for a failure, so the rx and tia benches failed at typ in CI. The
-   check now passes such a warning only where ngspice reports afterwards that the stepping
-   completed (tests/ngspice.test).
+   check now passes such a warning only inside an operating-point search that ngspice reports
+   as recovered. ngspice writes that search on its error stream, which the benches keep in a
+   file of its own (NAME.err beside NAME.log) so that its order is not mixed with the buffered
+   output; after the warning only further singular-matrix warnings and the search's own steps
+   may come before a line saying that gmin stepping, source stepping or the transient op
+   completed (tests/ngspice.test). A first version had passed any such line anywhere later in
+   the log, so a warning could have been taken as recovered by a later, separate search.
 
 Comparison in the offset deck read as a file name
    ngspice's control language takes '>' as output redirection, so a code decoded with '>' wrote a

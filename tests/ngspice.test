@@ -2,33 +2,49 @@ package require tcltest
 namespace import tcltest::*
 tcltest::configure -verbose {pass error}
 
-# ngspice::check on log texts typed here, in the shapes ngspice 45 prints
+# ngspice::check on output and error-stream texts typed here, in the shapes ngspice 45 prints
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib ngspice.tcl]
 
 test ngspice-check-clean {a log with figures only passes} -body {
-    ngspice::check deck "Circuit: deck\ngain = 3.2\n" deck.log
+    ngspice::check deck "Circuit: deck\ngain = 3.2\n" "" deck.log
 } -result {}
 
 test ngspice-check-recovered {a singular-matrix warning recovered by gmin stepping passes} -body {
-    ngspice::check deck "Warning: singular matrix:  check node x1.n5\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\ngain = 3.2\n" deck.log
+    ngspice::check deck "gain = 3.2\n" "Warning: singular matrix:  check node x1.n5\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" deck.log
+} -result {}
+
+test ngspice-check-source {warnings through failed gmin steps recovered by source stepping pass} -body {
+    ngspice::check deck "gain = 3.2\n" "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: singular matrix:  check node x1.n6\n\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n" deck.log
+} -result {}
+
+test ngspice-check-optran {warnings recovered by the transient op pass} -body {
+    ngspice::check deck "gain = 3.2\n" "Warning: singular matrix:  check node x1.n5\n\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: singular matrix:  check node x1.n5\n\nWarning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n" deck.log
 } -result {}
 
 test ngspice-check-unrecovered {a singular-matrix warning with no completed stepping fails} -body {
-    ngspice::check deck "Warning: singular matrix:  check node x1.n5\n\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" deck.log
+    ngspice::check deck "" "Warning: singular matrix:  check node x1.n5\n\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" deck.log
 } -returnCodes error -match glob -result {*singular matrix*}
 
 test ngspice-check-recovery-before {a completed stepping before the warning does not recover it} -body {
-    ngspice::check deck "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node x1.n5\n" deck.log
+    ngspice::check deck "" "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node x1.n5\n" deck.log
+} -returnCodes error -match glob -result {*singular matrix*}
+
+test ngspice-check-recovery-later {a completed stepping of a later search does not recover an earlier warning} -body {
+    ngspice::check deck "" "Warning: singular matrix:  check node x1.n5\n\ntrouble with node \"x1.n5\"\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" deck.log
+} -returnCodes error -match glob -result {*singular matrix*}
+
+test ngspice-check-out {a singular-matrix line in the output stream fails} -body {
+    ngspice::check deck "Warning: singular matrix:  check node x1.n5\nNote: Dynamic gmin stepping completed\n" "" deck.log
 } -returnCodes error -match glob -result {*singular matrix*}
 
 test ngspice-check-error {an error line fails} -body {
-    ngspice::check deck "Error: no such vector v(out)\n" deck.log
+    ngspice::check deck "" "Error: no such vector v(out)\n" deck.log
 } -returnCodes error -match glob -result {*'Error'*}
 
 test ngspice-check-aborted {an aborted run fails} -body {
-    ngspice::check deck "doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n" deck.log
+    ngspice::check deck "doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n" "" deck.log
 } -returnCodes error -match glob -result {*imestep too small*}
 
 cleanupTests

@@ -59,23 +59,30 @@ proc ngspice::run {name body {minutes 30}} {
     close $handle
 
     set log [file join $dir $name.log]
+    set err [file join $dir $name.err]
     set seconds [expr {int($minutes * 60)}]
-    set status [catch {exec sh -c "cd '$dir' && exec timeout $seconds ngspice -b '$name.sp' >'$name.log' 2>&1"} message]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {$status} {
-        error "ngspice $name failed ($message), see $log"
+    set status [catch {exec sh -c "cd '$dir' && exec timeout $seconds ngspice -b '$name.sp' >'$name.log' 2>'$name.err'"} message]
+    foreach {path var} [list $log text $err errors] {
+        set handle [open $path]
+        set $var [read $handle]
+        close $handle
     }
-    check $name $text $log
+    if {$status} {
+        error "ngspice $name failed ($message), see $log and $err"
+    }
+    check $name $text $errors "$log and $err"
     return $text
 }
 
-# Fails on any simulator error in a log. A singular-matrix warning passes only where ngspice
-# says afterwards that gmin or source stepping completed, which is how its operating point
-# recovers (the KLU solver warns so on the first try at some PSP noise nodes); a singular
-# matrix that is not recovered ends in an error line or an aborted run, which fail here too.
-proc ngspice::check {name text log} {
+# Fails on any simulator error in a run's output (out) or its error stream (err).
+# A singular-matrix warning passes only inside an operating-point search that ngspice then
+# reports as recovered: on the error stream, where ngspice writes the search in order, the
+# lines after the warning may be only further singular-matrix warnings and the search's own
+# steps (starting or failing gmin or source stepping, the transient op starting) until a
+# line that says gmin stepping, source stepping or the transient op completed. Any other
+# line first, or none, fails, so a warning is never recovered by a later, separate search.
+# The KLU solver warns so on the first try at some PSP noise nodes.
+proc ngspice::check {name out err log} {
     foreach pattern {
         {(?i)^\s*error}
         {(?i)timestep too small}
@@ -85,16 +92,30 @@ proc ngspice::check {name text log} {
         {(?i)cannot open}
         {(?i)could not find}
     } {
-        if {[regexp -line $pattern $text line]} {
-            error "ngspice $name: '$line', see $log"
+        foreach text [list $out $err] {
+            if {[regexp -line $pattern $text line]} {
+                error "ngspice $name: '$line', see $log"
+            }
         }
     }
-    foreach {place} [regexp -all -indices -line -inline {^.*singular matrix.*$} $text] {
-        set line [string range $text {*}$place]
-        set after [string range $text [lindex $place 1] end]
-        if {![regexp -nocase {warning} $line]
-            || ![regexp -nocase -line {^\s*Note: (Dynamic gmin|Source) stepping completed} $after]} {
+    if {[regexp -line {(?i)^.*singular matrix.*$} $out line]} {
+        error "ngspice $name: '$line' outside the error stream, see $log"
+    }
+    set lines [split $err \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {![regexp -nocase {singular matrix} $line]} continue
+        if {![regexp -nocase {^\s*warning} $line]} {
             error "ngspice $name: '$line', see $log"
+        }
+        set recovered 0
+        foreach next [lrange $lines $i+1 end] {
+            if {[regexp -nocase {^\s*$|singular matrix|^\s*Note: Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping\s*$|^\s*Warning: (dynamic gmin|true gmin|spice3 gmin|source) stepping failed\s*$|^\s*Note: Transient op started\s*$} $next]} continue
+            set recovered [regexp -nocase {^\s*Note: ((dynamic gmin|true gmin|source) stepping completed|Transient op finished successfully)\s*$} $next]
+            break
+        }
+        if {!$recovered} {
+            error "ngspice $name: '$line' not followed by a completed gmin, source or transient-op step, see $log"
         }
     }
 }
