@@ -186,13 +186,16 @@ run's logs before the plan changed. The numbering goes on from the table above.
      - planted fault not a catch
      - The planted fault draws the Miller capacitors at half their area, in the schematic and the
        layout script.
-     - fault miller_half on tia_phase_margin (signoff/kasrx.toml).
+     - fault miller_half on tia_phase_margin (signoff/kasrx.toml): with it the phase margin
+       read 41.85 to 44.93 deg over typ, slow and fast against at least 45 deg (CI run of
+       95319a2), so the catch holds at every corner but by only 0.07 deg at the closest.
    * - 19
      - The source coil at half its inductance moves S11 only to about -10 dB, and the model takes
        its Gm from the faulted block.
      - planted fault not a reliable catch
      - The planted fault exchanges the gate and source coils; no fault aims at rx.
-     - fault coil_swap on s11 (signoff/kasrx.toml); s11 read -4.8 dB at typ with it.
+     - fault coil_swap on s11 (signoff/kasrx.toml); s11 read -4.89 to -4.60 dB over typ, slow and
+       fast with it (CI run of 95319a2).
    * - 20
      - The crossings planned with tt transistors were not passives against transistors, and no
        run had the LO running at ss, wcs, 85 C and 1.08 V.

@@ -27,8 +27,8 @@ mixer, TIA, DAC and comparator on the same LNA output.
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone of commit f74b33e, started at
-15:04 UTC on 2026-12-25 on 8 cores. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
+All figures below are from one run of `.ci/run` on a clean clone of commit 95319a2, started at
+17:47 UTC on 2026-12-25 on 8 cores. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The TIA, comparator and DAC are
 drawn (layout/core.tcl); wherever a bench simulates one of them it runs Magic's extraction of its
 layout, capacitance only, with each device's parallel fingers merged into one instance
@@ -143,11 +143,11 @@ sources. They join devices by net labels, with no drawn wires.
 
 ## CPU time
 
-The CI run above took 59.4 minutes of wall-clock time on 8 cores and 274 minutes of CPU time in
-all (`time .ci/run`). The rx bench is its critical path: at typ it took 47.4 minutes, of which
-37.4 minutes were the receiver transient (calibration with the LO parked, then 1.5 us with the LO
-running) and 9.8 minutes the transient that measures R_bb, with seconds for the two noise runs;
-slow and fast took 44.8 and 45.6 minutes. These ran on the extracted core with the KLU solver
+The CI run above took 46.8 minutes of wall-clock time on 8 cores and 222 minutes of CPU time in
+all (`time .ci/run`). The rx bench is its critical path: at typ it took 37.6 minutes, of which
+30.3 minutes were the receiver transient (calibration with the LO parked, then 1.5 us with the LO
+running) and 7.0 minutes the transient that measures R_bb, with seconds for the two noise runs;
+slow and fast took 35.3 and 36.3 minutes (times from the run folders' file times). These ran on the extracted core with the KLU solver
 (Design failures, Receiver and benches). ngspice runs on one thread, so its CPU time is at most
-these figures. The rx bench's limit is 80 minutes. The planted faults reran their rows in 9.8
-minutes (signoff/kasrx.toml) and 41 s (signoff/core.toml).
+these figures. The rx bench's limit is 80 minutes. The planted faults reran their rows in 7.5
+minutes (signoff/kasrx.toml) and 40 s (signoff/core.toml).
