@@ -39,12 +39,12 @@ test ngspice-check-out {a singular-matrix line in the output stream fails} -body
     ngspice::check deck "Warning: singular matrix:  check node x1.n5\nNote: Dynamic gmin stepping completed\n" "" deck.log
 } -returnCodes error -match glob -result {*singular matrix*}
 
-test ngspice-check-error {an error line fails} -body {
+test ngspice-check-error {an error line fails, named whole} -body {
     ngspice::check deck "" "Error: no such vector v(out)\n" deck.log
-} -returnCodes error -match glob -result {*'Error'*}
+} -returnCodes error -match glob -result {*'Error: no such vector v(out)'*}
 
-test ngspice-check-aborted {an aborted run fails} -body {
+test ngspice-check-aborted {an aborted run fails, its line named whole} -body {
     ngspice::check deck "doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n" "" deck.log
-} -returnCodes error -match glob -result {*imestep too small*}
+} -returnCodes error -match glob -result {*'doAnalyses: TRAN:  Timestep too small'*}
 
 cleanupTests

@@ -84,16 +84,16 @@ proc ngspice::run {name body {minutes 30}} {
 # The KLU solver warns so on the first try at some PSP noise nodes.
 proc ngspice::check {name out err log} {
     foreach pattern {
-        {(?i)^\s*error}
-        {(?i)timestep too small}
-        {(?i)measure.*failed}
-        {(?i)no such vector}
-        {(?i)simulation\(s\) aborted}
-        {(?i)cannot open}
-        {(?i)could not find}
+        {^\s*error}
+        {timestep too small}
+        {measure.*failed}
+        {no such vector}
+        {simulation\(s\) aborted}
+        {cannot open}
+        {could not find}
     } {
         foreach text [list $out $err] {
-            if {[regexp -line $pattern $text line]} {
+            if {[regexp -nocase -line "^.*(?:$pattern).*\$" $text line]} {
                 error "ngspice $name: '$line', see $log"
             }
         }
