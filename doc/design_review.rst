@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by reading and arithmetic. A second reading of the plan and the specification added two
 cases. Each row gives the failing case, its severity, the fix or the reason for none, and the
-test or run that covers it. Figures of rows 1 to 10 and A and B are from the schematic at typ unless a corner is named;
-rows 11 to 20 name their netlist.
+test or run that covers it. Figures of rows 1 to 10 and A and B are from the schematic at typ
+unless a corner is named; rows 11 to 20 name their netlist.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ run's logs before the plan changed. The numbering goes on from the table above.
        is low (kasrx_tia); the residual is read with the replica in place.
      - offset bench with the replica at every corner and 20 seeds at slow and fast (residual at
        most 3.31 mV over the 40 seeds, extracted core); rx prints running_offset_mv and
-       r_replica_ohm beside r_bb_ohm (R_bb 259.9 ohm against a replica of 269.2 ohm at typ). The cal-sweep of the running
-       residual is not built yet (signoff/pending).
+       r_replica_ohm beside r_bb_ohm (R_bb 259.9 ohm against a replica of 269.2 ohm at typ).
+       The cal-sweep of the running residual is not built yet (signoff/pending).
    * - 12
      - The TIA held 80,300 um2 of MIM and the channel 83,600 um2, so I and Q would take 95 % of
        the kit's recommended MIM area for a chip.
@@ -149,7 +149,8 @@ run's logs before the plan changed. The numbering goes on from the table above.
      - margin on s11, nf_dsb
      - Reference of four of the main device's own unit fingers (about 20:1), its drain held like
        the main device's by a cascode replica and a common-gate loop (kasrx_lna).
-     - row s11_mismatch, 20 fixed seeds at slow: -16.76 to -15.13 dB on the schematic (CI run of f74b33e).
+     - row s11_mismatch, 20 fixed seeds at slow: -16.76 to -15.13 dB on the schematic (CI runs
+       of f74b33e and 95319a2).
    * - 14
      - The first-stage common-mode resistors were 14.2 mm of rsil each, and the loop they closed
        had no stability figure.

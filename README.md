@@ -147,7 +147,9 @@ The CI run above took 46.8 minutes of wall-clock time on 8 cores and 222 minutes
 all (`time .ci/run`). The rx bench is its critical path: at typ it took 37.6 minutes, of which
 30.3 minutes were the receiver transient (calibration with the LO parked, then 1.5 us with the LO
 running) and 7.0 minutes the transient that measures R_bb, with seconds for the two noise runs;
-slow and fast took 35.3 and 36.3 minutes (times from the run folders' file times). These ran on the extracted core with the KLU solver
-(Design failures, Receiver and benches). ngspice runs on one thread, so its CPU time is at most
-these figures. The rx bench's limit is 80 minutes. The planted faults reran their rows in 7.5
-minutes (signoff/kasrx.toml) and 40 s (signoff/core.toml).
+slow and fast took 35.3 and 36.3 minutes (times from the run folders' file times). These ran on
+the extracted core with the KLU solver (Design failures, Receiver and benches). ngspice runs on
+one thread, so its CPU time is at most these figures. The rx bench's limit is 80 minutes. The
+planted faults reran their rows in 7.5 minutes (signoff/kasrx.toml) and 40 s
+(signoff/core.toml). The specification aims CI at 30 minutes; this run missed that aim, and the
+miss is on the pending list.
