@@ -39,6 +39,14 @@ test ngspice-check-out {a singular-matrix line in the output stream fails} -body
     ngspice::check deck "Warning: singular matrix:  check node x1.n5\nNote: Dynamic gmin stepping completed\n" "" deck.log
 } -returnCodes error -match glob -result {*singular matrix*}
 
+test ngspice-check-meas {a failed measure, whose vector keeps its earlier value, fails} -body {
+    ngspice::check deck "t1                  =  1.500000e-09\n meas tran t1 when v(a)=2 rise=1 failed!\nt1 = 1.500000e-09\n" "\nError: measure  t1  when(WHEN) : out of interval\n" deck.log
+} -returnCodes error -match glob -result {*t1*}
+
+test ngspice-check-meas-out {the output stream's line of a failed measure fails on its own} -body {
+    ngspice::check deck "t1                  =  1.500000e-09\n meas tran t1 when v(a)=2 rise=1 failed!\nt1 = 1.500000e-09\n" "" deck.log
+} -returnCodes error -match glob -result {*'* meas tran t1 when v(a)=2 rise=1 failed!'*}
+
 test ngspice-check-error {an error line fails, named whole} -body {
     ngspice::check deck "" "Error: no such vector v(out)\n" deck.log
 } -returnCodes error -match glob -result {*'Error: no such vector v(out)'*}

@@ -87,6 +87,7 @@ proc ngspice::check {name out err log} {
         {^\s*error}
         {timestep too small}
         {measure.*failed}
+        {\mmeas\M.*failed}
         {no such vector}
         {simulation\(s\) aborted}
         {cannot open}
