@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {ngspice tone nf rbb lna receiver} {
+foreach library {ngspice tone nf rbb lna receiver model} {
     source [file join $here lib $library.tcl]
 }
 
@@ -88,7 +88,12 @@ set lna [lna::measure]
 set pin_to_emf [dict get $lna pin_to_emf]
 set nf [nf::dsb_db [dict get $lna f_lna] $v_bb_sq $gain $pin_to_emf]
 
-report gain_db [expr {20 * log10($gain)}]
+# real-number model from the block runs above and its own
+set parameters [model::measure $lna $r_bb $r_replica]
+set model [model::simulate $parameters]
+set gain_db [expr {20 * log10($gain)}]
+
+report gain_db $gain_db
 report gain_emf_db [expr {20 * log10($gain * $pin_to_emf)}]
 report pin_mv [expr {1000 * $pin}]
 report baseband_mv [expr {1000 * $out}]
@@ -100,4 +105,9 @@ report nf_dsb_db $nf
 report f_lna [dict get $lna f_lna]
 report lna_gm_ms [dict get $lna gm_ms]
 report cal_done_us [expr {1e6 * $done}]
+dict for {name value} $model {
+    report $name $value
+}
+report model_error_db [expr {abs([dict get $model model_gain_db] - $gain_db)}]
+puts "note: model_ figures come from the real-number model in Icarus, with its parameters from the block runs of this bench"
 puts "note: nf_dsb_db is an estimate from .noise (LNA at 2.44 GHz, baseband at 1 MHz terminated by R_bb) combined through the measured conversion gain"

@@ -22,8 +22,9 @@ proc lna::front {suffix load} {
     return [join $lines \n]
 }
 
-# deck body: copy a is loaded as in the s11 bench and gives the match and
-# the noise, copy b has lna_out shorted to AC ground and gives Gm
+# deck body: copy a is loaded as in the s11 bench and gives the match, the noise and the
+# quad's share of the LNA current (LO held high), copy b has lna_out shorted to AC ground and
+# gives Gm
 proc lna::body {load} {
     variable frequency
     set top [ngspice::inline [file join $ngspice::root cells kasrx_rx.spice]]
@@ -36,11 +37,13 @@ proc lna::body {load} {
         [front a $load]
     if {$load eq "stand_in"} {
         lappend lines \
-            "xcc_a out_a load_a cap_cmim w=36e-6 l=36e-6" \
+            "vquad_a out_a quad_a 0" \
+            "xcc_a quad_a load_a cap_cmim w=36e-6 l=36e-6" \
             "xrload_a load_a 0 0 rsil w=4e-6 l=21e-6 b=0"
     } else {
         lappend lines \
-            "xmixer_a out_a lop_a lon_a inp_a inn_a 0 kasrx_mixer" \
+            "vquad_a out_a quad_a 0" \
+            "xmixer_a quad_a lop_a lon_a inp_a inn_a 0 kasrx_mixer" \
             "vlop lop_src 0 dc {vdd}" \
             "rlop lop_src lop_a 50" \
             "vlon lon_src 0 dc 0" \
@@ -69,6 +72,8 @@ proc lna::body {load} {
         "print pin_to_emf" \
         "print s11_db" \
         "print gm_ms" \
+        "let share = (mag(i(vquad_a)) / mag(v(rfin_a))) / (mag(i(vshort)) / mag(v(rfin_b)))" \
+        "print share" \
         "noise v(out_a) vport lin 1 $frequency $frequency 1" \
         "print all" \
         ".endc"
@@ -103,7 +108,7 @@ proc lna::contributions {log} {
     return [list $devices [dict get $all spectrum]]
 }
 
-# dict f_lna gm_ms pin_to_emf s11_db; load is mixer (kasrx_mixer into kasrx_tia,
+# dict f_lna gm_ms share pin_to_emf s11_db; load is mixer (kasrx_mixer into kasrx_tia,
 # lop held at vdd and lon at 0) or stand_in (cap_cmim into 40 ohm of rsil)
 proc lna::measure {{load mixer}} {
     variable t0
@@ -124,7 +129,7 @@ proc lna::measure {{load mixer}} {
 
     set log [ngspice::run lna [body $load]]
     set figures [ngspice::figures $log]
-    foreach name {pin_to_emf s11_db gm_ms} {
+    foreach name {pin_to_emf s11_db gm_ms share} {
         if {![dict exists $figures $name]} {
             error "lna: no $name in the ngspice log"
         }
@@ -161,6 +166,6 @@ proc lna::measure {{load mixer}} {
     set kelvin [expr {[ngspice::setting TEMP] + 273.15}]
     set f_lna [expr {1.0 + $added / $source * $kelvin / $t0}]
 
-    return [dict create f_lna $f_lna gm_ms [dict get $figures gm_ms] \
+    return [dict create f_lna $f_lna gm_ms [dict get $figures gm_ms] share [dict get $figures share] \
                 pin_to_emf [dict get $figures pin_to_emf] s11_db [dict get $figures s11_db]]
 }
