@@ -87,7 +87,16 @@ layout: all
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-cal-sweep datasheet:
+# 200 mismatch draws through the model at typical and at ss, wcs, 85 C and 1.08 V
+SWEEP := crossings/kasrx_cal_sweep.toml
+SWEEP_CORNERS := typ,ss_wcs_hot
+
+cal-sweep: all
+	signoff sim $(SWEEP) model --corner $(SWEEP_CORNERS) --out build/cal_sweep/model
+	signoff sim $(SWEEP) offsets --corner $(SWEEP_CORNERS) --samples 20 --out build/cal_sweep/offsets
+	tclsh benches/cal_sweep.tcl build/cal_sweep doc/cal_sweep
+
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

@@ -40,6 +40,8 @@ let points = length(s11_db)
 if points = 81
   let s11_max_db = vecmax(s11_db)
   print s11_max_db
+  set wr_singlescale
+  wrdata s11.dat s11_db
 else
   echo error: the s11 sweep holds $&points points, 81 expected
 end
