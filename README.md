@@ -27,15 +27,15 @@ mixer, TIA, DAC and comparator on the same LNA output.
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone of commit 95319a2, started at
-17:47 UTC on 2026-12-25 on 8 cores. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
--40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The TIA, comparator and DAC are
-drawn (layout/core.tcl); wherever a bench simulates one of them it runs Magic's extraction of its
-layout, capacitance only, with each device's parallel fingers merged into one instance
-(layout/fingers.py). Such figures are marked extracted. The LNA, mixer, bias and coils have no
-layout, so signoff's own table says "on the schematic" for every row that includes them; figures
-marked schematic ran no drawn cell. The real-number model is not built yet. Rows not met are
-listed in signoff/pending with their figures.
+All figures below, those of the SAR logic aside, are from one run of `.ci/run` on a clean clone of
+commit 95319a2, started at 17:47 UTC on 2026-12-25 on 8 cores. The corners are typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The TIA,
+comparator and DAC are drawn (layout/core.tcl); wherever a bench simulates one of them it runs
+Magic's extraction of its layout, capacitance only, with each device's parallel fingers merged into
+one instance (layout/fingers.py). Such figures are marked extracted. The LNA, mixer, bias and coils
+have no layout, so signoff's own table says "on the schematic" for every row that includes them;
+figures marked schematic ran no drawn cell. The real-number model is not built yet. Rows not met
+are listed in signoff/pending with their figures.
 
 | row | limit | typ | slow | fast | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -65,11 +65,14 @@ listed in signoff/pending with their figures.
 | comparator offset sigma, 20 seeds | at most 1.5 mV | 0.58 mV | | | extracted | comparator |
 | MIM drawn in kasrx_tia | at most 57,692 um2 | 57,320.72 um2 | | | layout | rules |
 | LU.b and wide-line spacing violations in the three cells | 0 | 0 and 0 | | | layout | rules |
+| setup and recovery slack of the routed SAR logic, 5 % derate | at least 0 ns | | 38.58 ns | 39.12 ns | routed | flow |
+| hold and removal slack of the routed SAR logic, 5 % derate | at least 0 ns | | 0.366 ns | 0.096 ns | routed | flow |
+| detailed-route violations of the SAR logic | 0 | 0 | | | routed | flow |
 | comparator systematic offset, both polarities, no mismatch | at most 0.5 mV | 0.055 mV | 0.215 mV | 0.187 mV | extracted | core_comparator |
 | DAC differential nonlinearity, codes 0 to 63 | at most 0.5 LSB | 0.016 LSB | 0.025 LSB | 0.012 LSB | extracted | core_dac |
 | pole of the extracted TIA alone, 258 ohm across its inputs | 1 to 2 MHz | 1.45 MHz | 1.49 MHz | 1.58 MHz | extracted | core_tia |
 | model conversion gain against the transistors | at most 1 dB | not built | | | | rx |
-| SAR bench, reset test and flow | | not built | | | | sar, flow |
+| SAR bench and reset test | | not built | | | | sar |
 
 The last three measured rows are those of signoff/core.toml, which also ran DRC in the kit's
 KLayout deck (no error), LVS with netgen (kasrx_tia, kasrx_comparator and kasrx_dac match) and
@@ -77,6 +80,15 @@ the extraction; its verdict was SIGNOFF PASS. The drawn cells measure 124,871 um
 9,380 um2 (kasrx_dac) and 2,339 um2 (kasrx_comparator). The verdict of signoff/kasrx.toml was
 SIGNOFF OPEN: everything that failed is on the pending list. The baseband output at -50 dBm was
 135, 106 and 153 mV differential at typ, slow and fast.
+
+The three rows of the SAR logic were measured afterwards by `signoff sim signoff/kasrx.toml flow`
+alone. The flow bench runs OpenROAD-flow-scripts on rtl/sar.sv with flow/sar.mk and the 50 ns
+clock of flow/sar.sdc, repairing at the slow and fast Liberty corners (slow 1.08 V and 125 C,
+fast 1.32 V and -40 C). It then times the final layout with the flow's extracted parasitics, one
+corner loaded at a time, with 5 % early and late derates on cell and net delays, and runs the
+router's DRC check on the final layout with its fill cells. The logic maps to 20 flip-flops and
+78 gates before the flow's buffering. The fast corner's hold margin comes from the flow's hold
+repair, which is given 0.1 ns beyond the SDC.
 
 The NF is an estimate: ngspice has no periodic noise analysis, so the LNA's .noise at 2.44 GHz and
 the baseband .noise at 1 MHz, terminated by the measured R_bb, are combined through the measured
@@ -94,10 +106,11 @@ is in Crossings of the ranges, which also compares the channel pole from a two-t
 
 The project needs the sign-off tool `signoff`, which judges every figure against the
 specification's limits; its last line is the verdict, and only SIGNOFF PASS is signed off. It also
-needs ngspice 45 with the XSPICE d_cosim library for Icarus Verilog (ivlng), Icarus Verilog, xschem,
-Magic, Netgen and KLayout, tclsh 8.6 with tcllib, a Python with the klayout module in $PYTHON_EXE
-(for the rule script and the layout plot), and the IHP SG13G2 PDK under $PDK_ROOT (default
-/opt/pdk).
+needs ngspice 45 with the XSPICE d_cosim library for Icarus Verilog (ivlng), Icarus Verilog,
+xschem, Magic, Netgen, KLayout, OpenROAD and Yosys, OpenROAD-flow-scripts with its ihp-sg13g2
+platform in $FLOW_HOME (default /opt/orfs/flow), tclsh 8.6 with tcllib, a Python with the klayout
+module in $PYTHON_EXE (for the rule script and the layout plot), and the IHP SG13G2 PDK under
+$PDK_ROOT (default /opt/pdk).
 
 The main job, the whole receiver at 27 C and 1.2 V (calibration with the LO parked, then a
 2.441 GHz tone at -50 dBm available from 50 ohm against a 2.440 GHz LO, the 1 MHz output measured
@@ -108,6 +121,11 @@ over 1 us after 0.5 us), on the extracted core:
 The tests:
 
     make test
+
+The stock OpenROAD flow on the SAR logic, with its timing at both corners and the DRC check, in a
+run folder under build/signoff:
+
+    signoff sim signoff/kasrx.toml flow
 
 Other targets:
 
@@ -130,6 +148,7 @@ the tests, runs `signoff run` on each configuration in signoff/ and prints signo
 | cells/ | leaf cells as xschem schematics, the hand-written top kasrx_rx.spice and the logic boundary kasrx_sar.spice |
 | coils/ | hexcoil.tcl, which writes the coil models coil_lg, coil_ls and coil_ld, and the L and Q routine lq.tcl |
 | rtl/ | the SAR search in SystemVerilog |
+| flow/ | the OpenROAD-flow-scripts configuration, SDC, track and routing settings of the SAR logic, and the OpenROAD scripts of its timing and DRC |
 | benches/ | ngspice decks and Tcl command benches; benches/lib holds the measurement routines |
 | layout/ | core.tcl, the Magic script of the drawn core; rules.py, the KLayout script of the project's own rule measurements; fingers.py, which merges the parallel fingers of the extracted netlists |
 | signoff/ | the sign-off configurations of the receiver and the drawn core, the locked limits and the list of open items |
@@ -150,6 +169,7 @@ running) and 7.0 minutes the transient that measures R_bb, with seconds for the 
 slow and fast took 35.3 and 36.3 minutes (times from the run folders' file times). These ran on
 the extracted core with the KLU solver (Design failures, Receiver and benches). ngspice runs on
 one thread, so its CPU time is at most these figures. The rx bench's limit is 80 minutes. The
-planted faults reran their rows in 7.5 minutes (signoff/kasrx.toml) and 40 s
+flow bench, run on its own, took 1.0 minute of CPU time (its flow_cpu_min) and 50 s of
+wall-clock time on 2 threads. The planted faults reran their rows in 7.5 minutes (signoff/kasrx.toml) and 40 s
 (signoff/core.toml). The specification aims CI at 30 minutes; this run missed that aim, and the
 miss is on the pending list.
