@@ -96,9 +96,13 @@ cal-sweep: all
 	signoff sim $(SWEEP) offsets --corner $(SWEEP_CORNERS) --samples 20 --out build/cal_sweep/offsets
 	tclsh benches/cal_sweep.tcl build/cal_sweep doc/cal_sweep
 
+# doc/datasheet.rst and its plots from the receiver's last signoff run, which is run first where
+# there is none; an OPEN verdict still leaves a report to read
+RUN := build/signoff/kasrx
+
 datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+	test -s $(RUN)/report.json || { $(MAKE) all && { signoff run $(CONFIG) || test -s $(RUN)/report.json; }; }
+	python3 doc/datasheet.py $(RUN) doc
 
 clean:
 	rm -rf build

@@ -140,13 +140,13 @@ puts $plot "set datafile separator ','"
 puts $plot "set xlabel 'residual offset (mV)'"
 puts $plot "set ylabel 'draws in 0.5 mV'"
 puts $plot "set style fill transparent solid 0.45 noborder"
-puts $plot "set key top left"
+puts $plot "set key top left noenhanced"
 puts $plot "bin(x) = 0.5 * floor(x / 0.5) + 0.25"
 set series {}
-foreach corner $corners color {"#1f77b4" "#d62728"} {
+foreach corner $corners color {"#1f77b4" "#d62728"} label {"typ" "ss, wcs, 85 C, 1.08 V"} {
     foreach column {5 6} state {parked running} {
         set style [expr {$state eq "parked" ? "boxes lc rgb '$color'" : "steps lw 2 dt 2 lc rgb '$color'"}]
-        lappend series "'$output.csv' every ::1 using (strcol(1) eq '$corner' ? bin(\$$column) : NaN):(1) smooth frequency with $style title '$corner, $state'"
+        lappend series "'$output.csv' every ::1 using (strcol(1) eq '$corner' ? bin(\$$column) : NaN):(1) smooth frequency with $style title '$label, $state'"
     }
 }
 puts $plot "plot [join $series {, }]"

@@ -187,3 +187,28 @@ Receiver transient ten times slower on the extracted core
 Comparison in the offset deck read as a file name
    ngspice's control language takes '>' as output redirection, so a code decoded with '>' wrote a
    file and failed. The deck uses 'gt'.
+
+Model and logic
+---------------
+
+Model trimming away from zero
+   The first run of the real-number model ended its search at code 31 with -93 mV at the output.
+   Its default DAC steps were negative, but the SAR clears a bit when the comparator reads bbp
+   above bbn, so a set bit must raise bbp - bbn. The transistor runs give positive bit steps and
+   a negative half unit (3.25 mV and -1.62 mV at typ), and the model's defaults now carry those
+   signs. The rx bench passes the measured values.
+
+SAR bench asking for the nearest code at every offset
+   In its first run the SAR bench failed one of 64 cases: an offset 0.06 LSB from a code
+   boundary ended one code off (78.98 mV, code -25 against -24). The trial after an 8 LSB step is
+   strobed 450 ns later with 0.35 mV still to settle at the model's 1.46 MHz pole, so the
+   decision went the wrong way. The logic did what its comparator told it. The bench now works
+   out from the model's pole and the held code how far from a boundary a decision can go wrong,
+   accepts the code across the boundary there and counts such cases as tolerated, and still
+   requires the nearest code everywhere else. Cases 0.3 LSB from a boundary start from the mid
+   code, so they stay outside that reach and must land exactly.
+
+Reset test reading every output unknown
+   The first reset test held rst_n low from time zero. An initialised low level gives the
+   asynchronous reset no falling edge, so the outputs stayed unknown until the first clock edge
+   and all nine counted. Reset now falls from unknown at 1 ns, as it does at power-up.

@@ -37,16 +37,17 @@ module cal_sweep;
         return $dist_normal(seed, 0, 1000000) / 1e6;
     endfunction
 
-    integer table, cycles;
+    integer results, cycles;
     real lsb, parked, running;
     real sigma_step [0:5] = '{SIGMA_STEP0, SIGMA_STEP1, SIGMA_STEP2, SIGMA_STEP3, SIGMA_STEP4, SIGMA_STEP5};
     real nominal_step [0:5];
 
     initial begin
-        table = $fopen(TABLE, "w");
-        $fdisplay(table, "draw,code,cycles,parked_mv,running_mv,ota_offset_mv,mid_offset_mv,comp_offset_mv");
+        results = $fopen(TABLE, "w");
+        $fdisplay(results, "draw,code,cycles,parked_mv,running_mv,ota_offset_mv,mid_offset_mv,comp_offset_mv");
         lsb = model.STEP5 / 32.0;
-        nominal_step = model.step;
+        for (int index = 0; index < 6; index++)
+            nominal_step[index] = model.step[index];
 
         for (int draw = 0; draw < DRAWS; draw++) begin
             rst_n = 1'b0;
@@ -76,11 +77,11 @@ module cal_sweep;
             lo_on = 1'b1;
             #2000 running = bbp - bbn;
 
-            $fdisplay(table, "%0d,%0d,%0d,%.4f,%.4f,%.4f,%.4f,%.4f", draw, int'(code) - 32, cycles,
+            $fdisplay(results, "%0d,%0d,%0d,%.4f,%.4f,%.4f,%.4f,%.4f", draw, int'(code) - 32, cycles,
                       1e3 * parked, 1e3 * running, 1e3 * model.vos_ota, 1e3 * model.v_mid, 1e3 * model.vos_comp);
         end
 
-        $fclose(table);
+        $fclose(results);
         $display("draws = %0d", DRAWS);
         $finish;
     end
