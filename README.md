@@ -156,9 +156,11 @@ the tests, runs `signoff run` on each configuration in signoff/ and prints signo
 | tests/ | tcltest files for every measurement routine; tests/cases holds their inputs; tests/faults the planted faults |
 | doc/ | the design review table, the record of design failures, the crossings record and the plot of the core |
 
-The leaf schematics of the mixer, TIA, bias, comparator and DAC were first typed out by short
-placement scripts that are not part of the project. The schematics themselves are the maintained
-sources. They join devices by net labels, with no drawn wires.
+The leaf schematics are the maintained sources. Their devices are placed as the topology (pairs,
+loads, tails, stages, common-mode feedback and bias) and the signal path is wired; net labels
+remain for supplies, bias nets, long returns and the names of internal nets. They were first typed
+out by short placement scripts that are not part of the project and later redrawn by editing the
+files, and their netlists stayed equal device for device.
 
 ## CPU time
 
