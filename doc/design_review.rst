@@ -179,8 +179,10 @@ run's logs before the plan changed. The numbering goes on from the table above.
        of the operating offset untrimmed.
      - margin on the running residual
      - Tracking stated; rx prints r_replica_ohm beside r_bb_ohm.
-     - rx at every corner. The model's parked-with-replica state and the cal-sweep's running
-       residual are not built yet (signoff/pending).
+     - rx at every corner. make cal-sweep on a clean clone of 8fb5acc: at ss, wcs, 85 C and
+       1.08 V the replica read 405.9 ohm against an R_bb of 293.9 ohm, and over 200 draws the
+       running residual reached 11.35 mV (sigma 3.55 mV) against 5.58 mV parked (sigma 1.54 mV);
+       at typ 3.86 mV against 3.93 mV (Calibration sweep in the datasheet).
    * - 18
      - Miller capacitors at a tenth would make the TIA oscillate in the R_bb transient, which
        ends in a crash, and a crash is no catch.
@@ -196,7 +198,11 @@ run's logs before the plan changed. The numbering goes on from the table above.
      - planted fault not a reliable catch
      - The planted fault exchanges the gate and source coils; no fault aims at rx.
      - fault coil_swap on s11 (signoff/kasrx.toml); s11 read -4.89 to -4.60 dB over typ, slow and
-       fast with it (CI run of 95319a2).
+       fast with it (CI run of 95319a2). With the same patch on a copy of commit b4777c3, the
+       model bench of crossings/kasrx_cal_sweep.toml at typ (`signoff sim`, 21:10 UTC on
+       2026-12-25) gave the model an LNA transconductance of 16.99 mS, against 62.30 mS without
+       it from the same bench in the make cal-sweep run on a clean clone of 8fb5acc, 11.3 dB
+       lower; the quad's share moved from 1.85 to 1.92.
    * - 20
      - The crossings planned with tt transistors were not passives against transistors, and no
        run had the LO running at ss, wcs, 85 C and 1.08 V.
