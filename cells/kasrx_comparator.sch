@@ -187,7 +187,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 120 -390 0 1 {name=M2 l=1u w=32u ng=8 m=1 model=s
 C {lab_pin.sym} 0 -350 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} -200 -330 0 0 {name=l19 sig_type=std_logic lab=xn}
 C {lab_wire.sym} 240 -330 0 0 {name=l23 sig_type=std_logic lab=xp}
-T {input pair 32u/1u, about 0.6 mv offset sigma at typical} 120 -380 0 0 0.25 0.25 {}
+T {input pair 32u/1u, about 0.6 mv
+offset sigma at typical} 160 -382 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -270 0 0 {name=M3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {lab_pin.sym} 170 -270 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -270 0 1 {name=M4 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
