@@ -6,10 +6,14 @@ S {}
 E {}
 T {bias diode, 10 uA from ibias;
 every ibias mirror here is 2 um long like the tail} -800 560 0 0 0.2 0.2 {}
-T {tail 600 uA, sets the pair thermal noise. 2 um long,
-because the input common mode follows the output
-through rf and the tail conductance turns it back
-into first-stage common mode} -190 -488 0 0 0.2 0.2 {}
+T {tail 600 uA, sets the
+pair thermal noise. 2 um
+long, because the input
+common mode follows the
+output through rf and the
+tail conductance turns it
+back into first-stage
+common mode} 50 -450 0 0 0.2 0.2 {}
 T {input pair, own well,
 wide for flicker} -60 -292 0 0 0.2 0.2 {}
 T {first stage loads, 1 um for flicker. their vgs also biases m6,
@@ -29,8 +33,8 @@ T {cm reference 20 uA} 180 230 0 0 0.2 0.2 {}
 T {15k sets 0.3 V} 260 460 0 0 0.2 0.2 {}
 T {cm sense 10k} -340 180 0 0 0.2 0.2 {}
 T {miller, scaled with the pair gm
-and held to the channel mim budget} -420 -262 0 0 0.2 0.2 {}
-T {zero nulling} -410 -222 0 0 0.2 0.2 {}
+and held to the channel mim budget} -420 -280 0 0 0.2 0.2 {}
+T {zero nulling} -430 -240 0 0 0.2 0.2 {}
 T {rf 3.2k, with the dac unit current it
 centres the lsb between slow and fast} 240 -860 0 0 0.2 0.2 {}
 T {cf 28 pF in four plates, rf cf 90 ns} 400 -710 0 0 0.2 0.2 {}
@@ -103,82 +107,81 @@ N 160 -320 160 -290 {lab=tail}
 N -160 -260 -160 -290 {lab=tail}
 N 160 -260 160 -290 {lab=tail}
 N -160 -230 -160 -210 {lab=x1p}
-N -160 -210 -160 -180 {lab=x1p}
-N -160 -180 -160 -150 {lab=x1p}
-N -160 -210 20 -210 {lab=x1p}
-N 20 -210 20 0 {lab=x1p}
-N 20 0 40 0 {lab=x1p}
-N -160 -180 -200 -180 {lab=x1p}
-N -200 -180 -230 -180 {lab=x1p}
-N -290 -180 -320 -180 {lab=zp}
-N -380 -180 -440 -180 {lab=outp}
-N -200 -180 -200 0 {lab=x1p}
-N -200 0 -400 0 {lab=x1p}
+N -160 -210 -160 -200 {lab=x1p}
+N -160 -200 -160 -150 {lab=x1p}
+N -160 -210 10 -210 {lab=x1p}
+N 10 -210 10 0 {lab=x1p}
+N -160 -200 -270 -200 {lab=x1p}
+N -270 -200 -290 -200 {lab=x1p}
+N -350 -200 -380 -200 {lab=zp}
+N -270 -200 -270 0 {lab=x1p}
+N -270 0 -400 0 {lab=x1p}
 N -120 -120 -100 -120 {lab=vcn}
+N -160 -120 -220 -120 {lab=vss}
 N -160 -90 -160 -60 {lab=s4p}
-N -160 -60 -160 -30 {lab=s4p}
-N -160 -60 -80 -60 {lab=s4p}
-N -80 -60 -80 -30 {lab=s4p}
-N -160 0 -160 30 {lab=vss}
-N -160 30 -160 60 {lab=vss}
-N -80 0 -80 30 {lab=vss}
-N -80 30 -80 60 {lab=vss}
+N -230 -60 -160 -60 {lab=s4p}
+N -230 -60 -230 -30 {lab=s4p}
+N -160 -60 -50 -60 {lab=s4p}
+N -50 -60 -50 -30 {lab=s4p}
+N -230 0 -230 30 {lab=vss}
+N -230 30 -230 60 {lab=vss}
+N -50 0 -50 30 {lab=vss}
+N -50 30 -50 60 {lab=vss}
 N 160 -230 160 -200 {lab=x1n}
-N 160 -200 160 -180 {lab=x1n}
-N 160 -180 160 -150 {lab=x1n}
-N 160 -200 -20 -200 {lab=x1n}
-N -20 -200 -20 0 {lab=x1n}
-N -20 0 -40 0 {lab=x1n}
-N 160 -180 200 -180 {lab=x1n}
-N 200 -180 230 -180 {lab=x1n}
-N 290 -180 320 -180 {lab=zn}
-N 380 -180 440 -180 {lab=outn}
-N 200 -180 200 0 {lab=x1n}
-N 200 0 400 0 {lab=x1n}
+N 160 -200 160 -150 {lab=x1n}
+N 160 -200 -10 -200 {lab=x1n}
+N -10 -200 -10 0 {lab=x1n}
+N 160 -200 270 -200 {lab=x1n}
+N 270 -200 280 -200 {lab=x1n}
+N 340 -200 380 -200 {lab=zn}
+N 270 -200 270 0 {lab=x1n}
+N 270 0 400 0 {lab=x1n}
 N 120 -120 100 -120 {lab=vcn}
+N 160 -120 220 -120 {lab=vss}
 N 160 -90 160 -60 {lab=s4n}
-N 160 -60 160 -30 {lab=s4n}
-N 160 -60 80 -60 {lab=s4n}
-N 80 -60 80 -30 {lab=s4n}
-N 160 0 160 30 {lab=vss}
-N 160 30 160 60 {lab=vss}
-N 80 0 80 30 {lab=vss}
-N 80 30 80 60 {lab=vss}
+N 160 -60 230 -60 {lab=s4n}
+N 230 -60 230 -30 {lab=s4n}
+N 160 -60 50 -60 {lab=s4n}
+N 50 -60 50 -30 {lab=s4n}
+N 230 0 230 30 {lab=vss}
+N 230 30 230 60 {lab=vss}
+N 50 0 50 30 {lab=vss}
+N 50 30 50 60 {lab=vss}
 N -440 -310 -440 -280 {lab=outp}
-N -440 -280 -440 -180 {lab=outp}
-N -440 -180 -440 -100 {lab=outp}
+N -440 -280 -440 -200 {lab=outp}
+N -440 -200 -440 -100 {lab=outp}
 N -440 -100 -440 -30 {lab=outp}
-N -440 -100 -600 -100 {lab=outp}
-N -600 -100 -600 -30 {lab=outp}
+N -440 -100 -620 -100 {lab=outp}
+N -620 -100 -620 -30 {lab=outp}
 N -440 -340 -440 -370 {lab=vdd}
 N -440 -370 -440 -400 {lab=vdd}
 N -480 -340 -500 -340 {lab=pc}
 N -440 0 -440 30 {lab=vss}
 N -440 30 -440 60 {lab=vss}
-N -600 0 -600 30 {lab=vss}
-N -600 30 -600 60 {lab=vss}
-N -640 0 -660 0 {lab=nb}
+N -620 0 -620 30 {lab=vss}
+N -620 30 -620 60 {lab=vss}
+N -660 0 -680 0 {lab=nb}
 N 440 -310 440 -280 {lab=outn}
-N 440 -280 440 -180 {lab=outn}
-N 440 -180 440 -100 {lab=outn}
+N 440 -280 440 -200 {lab=outn}
+N 440 -200 440 -100 {lab=outn}
 N 440 -100 440 -30 {lab=outn}
-N 440 -100 600 -100 {lab=outn}
-N 600 -100 600 -30 {lab=outn}
+N 440 -100 620 -100 {lab=outn}
+N 620 -100 620 -30 {lab=outn}
 N 440 -340 440 -370 {lab=vdd}
 N 440 -370 440 -400 {lab=vdd}
 N 480 -340 500 -340 {lab=pc}
 N 440 0 440 30 {lab=vss}
 N 440 30 440 60 {lab=vss}
-N 600 0 600 30 {lab=vss}
-N 600 30 600 60 {lab=vss}
-N 640 0 660 0 {lab=nb}
-N -600 60 -440 60 {lab=vss}
-N -440 60 -160 60 {lab=vss}
-N -160 60 -80 60 {lab=vss}
-N -80 60 80 60 {lab=vss}
-N 80 60 160 60 {lab=vss}
-N 160 60 440 60 {lab=vss}
-N 440 60 600 60 {lab=vss}
+N 620 0 620 30 {lab=vss}
+N 620 30 620 60 {lab=vss}
+N 660 0 680 0 {lab=nb}
+N -620 60 -440 60 {lab=vss}
+N -440 60 -230 60 {lab=vss}
+N -230 60 -50 60 {lab=vss}
+N -50 60 50 60 {lab=vss}
+N 50 60 230 60 {lab=vss}
+N 230 60 440 60 {lab=vss}
+N 440 60 620 60 {lab=vss}
 N -270 160 -160 160 {lab=cms}
 N -160 160 270 160 {lab=cms}
 N -160 160 -160 380 {lab=cms}
@@ -287,10 +290,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=94.2p ad=91.2p ps=518.84u pd=498.24u}
 C {lab_wire.sym} -100 -210 0 0 {name=l9 sig_type=std_logic lab=x1p}
 C {lab_wire.sym} 100 -200 0 0 {name=l13 sig_type=std_logic lab=x1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 0 {name=M4 l=1u w=16.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 0 0 0 {name=M4 l=1u w=16.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.63p ad=3.63p ps=22u pd=22u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 1 {name=M5 l=1u w=16.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 1 {name=M5 l=1u w=16.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.63p ad=3.63p ps=22u pd=22u}
 C {lab_wire.sym} -120 -60 0 0 {name=l17 sig_type=std_logic lab=s4p}
@@ -299,12 +302,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -140 -120 0 1 {name=M22 l=0.18u w=48u ng=24 m=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.72p ad=9.12p ps=61.72u pd=57.12u}
 C {lab_pin.sym} -100 -120 2 0 {name=l27 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} -160 -120 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -220 -120 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -120 0 0 {name=M23 l=0.18u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.72p ad=9.12p ps=61.72u pd=57.12u}
 C {lab_pin.sym} 100 -120 0 0 {name=l31 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 160 -120 2 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -120 2 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 470 0 0 {name=M24 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -313,10 +316,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -600 300 0 0 {name=M25 l=2u w=16u ng=4 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
 C {lab_pin.sym} -580 250 3 1 {name=l38 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 1 {name=M26 l=1u w=16.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -30 0 0 1 {name=M26 l=1u w=16.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.63p ad=3.63p ps=22u pd=22u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=M27 l=1u w=16.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 30 0 0 0 {name=M27 l=1u w=16.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.63p ad=3.63p ps=22u pd=22u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 1 {name=M6 l=0.5u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -325,16 +328,16 @@ as=7.44p ad=6.84p ps=47.44u pd=42.84u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M7 l=0.5u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.44p ad=6.84p ps=47.44u pd=42.84u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 0 0 0 {name=M8 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 0 0 0 {name=M8 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.68p ad=6.08p ps=42.68u pd=38.08u}
-C {lab_pin.sym} -660 0 0 0 {name=l59 sig_type=std_logic lab=nb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 1 {name=M9 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} -680 0 0 0 {name=l59 sig_type=std_logic lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 1 {name=M9 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.68p ad=6.08p ps=42.68u pd=38.08u}
-C {lab_pin.sym} 660 0 2 0 {name=l63 sig_type=std_logic lab=nb}
-C {lab_pin.sym} -600 60 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 60 2 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 0 2 0 {name=l63 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -620 60 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 60 2 0 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 470 0 0 {name=M10 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
@@ -393,12 +396,12 @@ C {lab_pin.sym} -580 530 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} -300 160 3 0 {name=R4 w=0.5u l=0.71m model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 0 160 0 0 {name=l116 sig_type=std_logic lab=cms}
 C {sg13g2_pr/rsil.sym} 300 160 3 0 {name=R5 w=0.5u l=0.71m model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -260 -180 1 0 {name=C1 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_wire.sym} -300 -180 0 0 {name=l120 sig_type=std_logic lab=zp}
-C {sg13g2_pr/rsil.sym} -350 -180 1 0 {name=R6 w=2u l=300u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 260 -180 3 0 {name=C2 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_wire.sym} 300 -180 0 0 {name=l124 sig_type=std_logic lab=zn}
-C {sg13g2_pr/rsil.sym} 350 -180 3 0 {name=R7 w=2u l=300u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -320 -200 1 0 {name=C1 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_wire.sym} -360 -200 0 0 {name=l120 sig_type=std_logic lab=zp}
+C {sg13g2_pr/rsil.sym} -410 -200 1 0 {name=R6 w=2u l=300u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 310 -200 3 0 {name=C2 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_wire.sym} 380 -200 0 0 {name=l124 sig_type=std_logic lab=zn}
+C {sg13g2_pr/rsil.sym} 410 -200 3 0 {name=R7 w=2u l=300u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 280 -770 0 0 {name=R8 w=1u l=459u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} -280 -650 0 0 {name=R9 w=1u l=459u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 360 -770 0 0 {name=C20 model=cap_cmim w=69.7u l=69.7u m=1 spiceprefix=X}
