@@ -7,6 +7,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib ngspice.tcl]
+source [file join $root benches lib sweep.tcl]
 lassign $argv runs output
 if {$runs eq "" || $output eq ""} {error "usage: tclsh benches/cal_sweep.tcl RUNS OUTPUT"}
 
@@ -23,14 +24,6 @@ proc read_log {path} {
     set text [read $handle]
     close $handle
     return [ngspice::figures $text]
-}
-
-proc sigma {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {set sum [expr {$sum + ($value - $mean) ** 2}]}
-    return [expr {sqrt($sum / ($count - 1))}]
 }
 
 set work [file join $runs sweep]
@@ -58,7 +51,7 @@ foreach corner $corners {
     puts $handle "localparam int DRAWS = $draws;"
     puts $handle "localparam string TABLE = \"[file join $work $corner.csv]\";"
     foreach name $spread {
-        puts $handle [format "localparam real SIGMA_%s = %.9g;" [string toupper $name] [sigma [dict get $values $name]]]
+        puts $handle [format "localparam real SIGMA_%s = %.9g;" [string toupper $name] [sweep::sigma [dict get $values $name]]]
     }
     foreach name {gm share zt pole rf r_bb r_replica vos_ota v_mid step5 step4 step3 step2 step1 step0
                   half_step vos_comp vcm} {
@@ -78,26 +71,14 @@ foreach corner $corners {
     close $handle
     if {[llength $lines] != $draws} {error "cal-sweep: [llength $lines] draws at $corner, not $draws"}
 
-    set parked {}
-    set running {}
-    set over_parked 0
-    set over_running 0
-    set slowest 0
     foreach line $lines {
-        lassign [split $line ,] draw code cycles parked_mv running_mv
         lappend rows "$corner,$line"
-        lappend parked $parked_mv
-        lappend running $running_mv
-        if {abs($parked_mv) > $limit_mv} {incr over_parked}
-        if {abs($running_mv) > $limit_mv} {incr over_running}
-        if {$cycles > $slowest} {set slowest $cycles}
     }
-    set worst_parked [tcl::mathfunc::max {*}[lmap value $parked {expr {abs($value)}}]]
-    set worst_running [tcl::mathfunc::max {*}[lmap value $running {expr {abs($value)}}]]
-    dict set summary $corner [list $worst_parked [sigma $parked] $over_parked \
-        $worst_running [sigma $running] $over_running $slowest \
-        [expr {1e3 * [sigma [dict get $values vos_ota]]}] [expr {1e3 * [sigma [dict get $values vos_comp]]}] \
-        [expr {1e3 * [sigma [dict get $values v_mid]]}]]
+    set figures [sweep::summary $lines $limit_mv]
+    dict set summary $corner [list {*}[dict values $figures] \
+        [expr {1e3 * [sweep::sigma [dict get $values vos_ota]]}] \
+        [expr {1e3 * [sweep::sigma [dict get $values vos_comp]]}] \
+        [expr {1e3 * [sweep::sigma [dict get $values v_mid]]}]]
 }
 
 # the run that made these files

@@ -1,9 +1,10 @@
 """Fills doc/datasheet.in from a signoff run of signoff/kasrx.toml and draws its plots.
 
-    python3 doc/datasheet.py RUN DOC
+    python3 doc/datasheet.py RUN DOC [WHICH]
 
 RUN is the run's folder (build/signoff/kasrx), DOC the folder of datasheet.in, where
-datasheet.rst, s11.png and baseband.png are written. Every figure must be in the run."""
+datasheet.rst, s11.png and baseband.png are written. WHICH names the run where it was not made
+on this checkout's commit. Every figure must be in the run."""
 
 import csv
 import datetime
@@ -208,8 +209,8 @@ plot '{kept}' using 1:2 with lines lw 1 lc rgb '#1f77b4'
 
 
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: python3 doc/datasheet.py RUN DOC")
+    if len(sys.argv) not in (3, 4):
+        fail("usage: python3 doc/datasheet.py RUN DOC [WHICH]")
     run, doc = sys.argv[1], sys.argv[2]
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     work = os.path.join(root, "build", "datasheet")
@@ -230,8 +231,8 @@ def main():
     state = " with uncommitted changes" if changed else ""
     pending = [line.split()[0] for line in read(os.path.join(root, "signoff", "pending")).splitlines()
                if line.strip() and not line.startswith("#") and ":" in line.split()[0]]
-    run_text = (f"The figures below are from the signoff run of signoff/kasrx.toml on commit "
-                f"{commit}{state}, finished {finished:%Y-%m-%d %H:%M} UTC, whose verdict was "
+    which = sys.argv[3] if len(sys.argv) == 4 else f"the signoff run of signoff/kasrx.toml on commit {commit}{state}"
+    run_text = (f"The figures below are from {which}, finished {finished:%Y-%m-%d %H:%M} UTC, whose verdict was "
                 f"{report['verdict']}. "
                 + (f"Rows open on the pending list: {', '.join(p.split(':')[-1] for p in pending)}."
                    if pending else "No row is on the pending list."))

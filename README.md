@@ -102,6 +102,33 @@ is in Crossings of the ranges, which also compares the channel pole from a two-t
 
 ![drawn core](doc/core_layout.png)
 
+## Real-number model and calibration logic
+
+rtl/kasrx_model.sv models the channel at baseband for simulations above it. Its gain is
+(2/pi) Gm d ZT over one pole, with Gm the LNA transconductance from pin voltage to lna_out
+current, d the share of that current that reaches the quad and ZT the TIA transimpedance with
+its inputs terminated by R_bb. The OTA offset sees the noise gain of each state (1 parked,
+1 + 2 Rf / R_replica parked with the replica, 1 + 2 Rf / R_bb running), and the DAC, the half unit
+and the comparator act with their measured steps and offset. The rx bench measures every
+parameter on the blocks at its own corner and seed through the header and netlist of its
+transistor runs (benches/lib/model.tcl), runs the model around rtl/sar.sv in Icarus on its own
+timeline (benches/model/rx_model.sv) and prints model_gain_db, model_error_db and the model's
+figures. The model's defaults are its typical figures. Its limits and the comparison of its
+running residual with a transistor run are in the datasheet (doc/datasheet.rst).
+
+The SAR logic has a self-checking Icarus testbench around the model at its typical parameters
+(benches/model/sar_tb.sv, bench sar). It runs 118 calibrations without a reset between them: the
+mid code, both ends and past them, offsets 0.1 and 0.3 LSB either side of code boundaries across
+the range, and 40 fixed-seed offsets, then a reset part way through a search. Each must end on the
+nearest code, raise cal_done within 63 cycles and hold code and cal_done for 40 cycles after. A
+decision strobed 450 ns after a large code step can still go the wrong way near a boundary, so
+within the reach that the model's pole gives the code across the boundary is accepted and counted
+as tolerated (sar_tolerated); everywhere else the nearest code is required. The reset test
+(benches/model/sar_reset.sv) lets reset fall from unknown with cal_en and comp unknown, releases
+it and counts every output bit that is unknown at any of 12 checks. The flow bench runs the stock
+OpenROAD flow on the same RTL. The planted logic fault (tests/faults/sar_polarity.patch) decides
+bit 2 on the inverted comparator output.
+
 ## Set-up
 
 The project needs the sign-off tool `signoff`, which judges every figure against the
@@ -137,9 +164,12 @@ Other targets:
 | make corners | the locked corners and the fixed-seed mismatch runs, then the results table |
 | make crossings | each block's shortest bench at the four crossings of the ranges (crossings/kasrx_crossings.toml), kept out of CI |
 | make two-tone | the channel pole from a two-tone transient with the LO running, at typ (crossings/kasrx_two_tone.toml), kept out of CI |
+| make cal-sweep | the model's parameters at typ and at ss, wcs, 85 C and 1.08 V and 20 fixed-seed offset samples at each (crossings/kasrx_cal_sweep.toml), then 200 draws through the model at each (benches/cal_sweep.tcl), written to doc/cal_sweep.csv, .rst and .png; kept out of CI, about 10 minutes on 8 cores |
+| make datasheet | doc/datasheet.rst, doc/s11.png and doc/baseband.png from the last signoff run of signoff/kasrx.toml, which it runs first where there is none (doc/datasheet.py fills doc/datasheet.in) |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, builds everything from source, runs
-the tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+the tests, runs `signoff run` on each configuration in signoff/, makes the datasheet from the
+receiver's run and prints signoff/pending.
 
 ## Layout of the repository
 
@@ -147,14 +177,14 @@ the tests, runs `signoff run` on each configuration in signoff/ and prints signo
 |---|---|
 | cells/ | leaf cells as xschem schematics, the hand-written top kasrx_rx.spice and the logic boundary kasrx_sar.spice |
 | coils/ | hexcoil.tcl, which writes the coil models coil_lg, coil_ls and coil_ld, and the L and Q routine lq.tcl |
-| rtl/ | the SAR search in SystemVerilog |
+| rtl/ | the SAR search and the real-number model of the channel (kasrx_model.sv) in SystemVerilog |
 | flow/ | the OpenROAD-flow-scripts configuration, SDC, track and routing settings of the SAR logic, and the OpenROAD scripts of its timing and DRC |
-| benches/ | ngspice decks and Tcl command benches; benches/lib holds the measurement routines |
+| benches/ | ngspice decks and Tcl command benches; benches/lib holds the measurement routines, benches/model the Icarus testbenches of the model and the SAR logic |
 | layout/ | core.tcl, the Magic script of the drawn core; rules.py, the KLayout script of the project's own rule measurements; fingers.py, which merges the parallel fingers of the extracted netlists |
 | signoff/ | the sign-off configurations of the receiver and the drawn core, the locked limits and the list of open items |
-| crossings/ | the configurations of the crossings run and the two-tone run, kept out of CI |
+| crossings/ | the configurations of the crossings run, the two-tone run and the calibration sweep, kept out of CI |
 | tests/ | tcltest files for every measurement routine; tests/cases holds their inputs; tests/faults the planted faults |
-| doc/ | the design review table, the record of design failures, the crossings record and the plot of the core |
+| doc/ | the design review table, the record of design failures, the crossings record, the plot of the core, the calibration sweep record (written by make cal-sweep) and the datasheet with its plots (written by make datasheet from datasheet.in) |
 
 The leaf schematics are the maintained sources. Their devices are placed as the topology (pairs,
 loads, tails, stages, common-mode feedback and bias) and the signal path is wired; net labels
