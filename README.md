@@ -135,9 +135,10 @@ The project needs the sign-off tool `signoff`, which judges every figure against
 specification's limits; its last line is the verdict, and only SIGNOFF PASS is signed off. It also
 needs ngspice 45 with the XSPICE d_cosim library for Icarus Verilog (ivlng), Icarus Verilog,
 xschem, Magic, Netgen, KLayout, OpenROAD and Yosys, OpenROAD-flow-scripts with its ihp-sg13g2
-platform in $FLOW_HOME (default /opt/orfs/flow), tclsh 8.6 with tcllib, a Python with the klayout
-module in $PYTHON_EXE (for the rule script and the layout plot), and the IHP SG13G2 PDK under
-$PDK_ROOT (default /opt/pdk).
+platform in $FLOW_HOME (default /opt/orfs/flow), tclsh 8.6 with tcllib, gnuplot and Python 3.11
+or newer for the datasheet and the sweep record, a Python with the klayout module in $PYTHON_EXE
+(for the rule script and the layout plot), and the IHP SG13G2 PDK under $PDK_ROOT (default
+/opt/pdk).
 
 The main job, the whole receiver at 27 C and 1.2 V (calibration with the LO parked, then a
 2.441 GHz tone at -50 dBm available from 50 ohm against a 2.440 GHz LO, the 1 MHz output measured
