@@ -235,7 +235,7 @@ def main():
     run_text = (f"The figures below are from {which}, finished {finished:%Y-%m-%d %H:%M} UTC, whose verdict was "
                 f"{report['verdict']}. "
                 + (f"Rows open on the pending list: {', '.join(p.split(':')[-1] for p in pending)}."
-                   if pending else "No row is on the pending list."))
+                   if pending else "No row judged by signoff is on the pending list."))
 
     s11_plot(run, doc, work)
     baseband_plot(run, doc, work)

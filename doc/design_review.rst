@@ -33,7 +33,9 @@ unless a corner is named; rows 11 to 20 name their netlist.
        typ on the schematic) (Design failures, Receiver and benches).
      - rx r_bb_ohm; tia pole_mhz and r_bb_ohm. The two-tone transient with the LO running gave
        a pole of 1.485 MHz at typ on the schematic against the tia bench's 1.483 MHz
-       (Crossings of the ranges). The model and model_error_db are not built yet (signoff/pending).
+       (Crossings of the ranges). rx model_error_db, the model's gain against the transistors'
+       with ZT and its pole from the R_bb-terminated TIA: 0.58, 0.48 and 0.68 dB at typ, slow and
+       fast (CI run of aa2464a).
    * - 3
      - The gain budget counted 2 Rf for a balanced return that the single-ended feed lacks, and a
        40 mS LNA cannot be matched with a 0.7 nH source coil.

@@ -1,0 +1,214 @@
+.. written by doc/datasheet.py from doc/datasheet.in and the run named below
+
+kasrx datasheet
+===============
+
+kasrx is the in-phase channel of a 2.4 GHz zero-IF receive front end on IHP SG13G2. An
+inductively degenerated cascode LNA with hexagonal spiral gate, source and load coils drives a
+passive switching quad through a coupling capacitor. The quad commutates the LNA current into the
+virtual ground of a fully differential two-stage Miller TIA, whose outputs are the baseband
+outputs. A 6-bit SAR search, a StrongARM comparator and a signed current DAC at the TIA inputs
+trim the output offset at start-up, with the LO parked.
+
+The figures below are from the .ci/run of a clean clone of commit aa2464a, started 21:23 UTC on
+2026-12-25 on 8 cores, finished 2026-12-25 22:20 UTC, whose verdict was PASS. No row judged by
+signoff is on the pending list.
+
+Ports
+-----
+
+=========  =========  ===========================================================================
+port       direction  function
+=========  =========  ===========================================================================
+rfin       in         antenna pin, 50 ohm; carries the LNA gate bias through the gate coil, so
+                      it must be DC-blocked outside the channel (the benches use 100 pF)
+lop, lon   in         LO, complementary square waves at 50 % duty, 0 V to vdd, each through
+                      50 ohm; both low parks the LO
+lo_on      in         high while the LO runs; low connects the R_bb replica across the TIA inputs
+iref       in         10 uA reference current into the bias block
+clk        in         20 MHz calibration clock
+rst_n      in         asynchronous reset of the calibration logic, active low
+cal_en     in         a rising edge starts a calibration
+cal_done   out        high once the trim code is final, held until the next cal_en or reset
+bbp, bbn   out        differential baseband output, about 0.3 V common mode, 2 pF load each
+vdd, vss   supply     1.08 V to 1.32 V
+=========  =========  ===========================================================================
+
+Operating conditions
+--------------------
+
+=====================  =========================================================================
+condition              range
+=====================  =========================================================================
+supply                 1.08 V to 1.32 V
+temperature            -40 C to 85 C
+LO                     2.440 GHz, 30 ps edges, parked (both low) during calibration
+input                  2.441 GHz at -50 dBm available from 50 ohm in the gain figures
+baseband load          2 pF on each output
+=====================  =========================================================================
+
+The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT)
+and fast (ff, 1.32 V, 85 C, best-case passives and HBT). The residual offset is held at slow and
+fast process, 1.08 V and 85 C.
+
+Calibration
+-----------
+
+cal_en is raised with the LO parked and lo_on low, so the R_bb replica gives the parked TIA the
+noise gain that it will have with the LO running. After a two-flop synchroniser the SAR starts
+from the mid code with a half-LSB unit on, allows nine clock cycles for the TIA to settle after
+each trial code and strobes the comparator on the tenth. cal_done rises 63 cycles after cal_en.
+The LO is then started and lo_on raised.
+
+The calibration does not cover offsets that need the LO running. LO self-mixing (LO leakage that
+reaches the LNA or the quad input and is mixed down to DC) is not present while the LO is parked,
+so it stays in the running output and must be removed by a later calibration with the LO running.
+Mismatch can add such an offset too: one of two seeds at typ moved by -6.1 mV when the LO
+started, which the parked calibration did not see (Calibration sweep).
+The replica tracks R_bb only as far as rsil tracks the commutated capacitance, so the running
+residual also holds the replica's tracking error times the untrimmed OTA offset.
+
+A repeated calibration starts from the held code, and its first trial follows the jump to the
+mid code. With nine cycles of settling a decision can then go the wrong way where the offset lies
+within (|held code| + 16) exp(-450 ns / tau) LSB of a code boundary, tau being the channel pole's
+time constant, so the final code may be one step from the nearest.
+
+Results
+-------
+
+======================  ===============================  ===========================  ====================  ==================  ======  =======================
+row                     limit                            typ                          slow                  fast                unit    source
+======================  ===============================  ===========================  ====================  ==================  ======  =======================
+gain_typical            at least 28 dB                   44.25                                                                  dB      extracted
+conversion_gain         at least 28 dB                   44.25                        42.11                 45.14               dB      extracted
+s11                     at most -10 dB                   -14.99                       -15.64                -14.85              dB      extracted
+nf_dsb                  at most 7 dB                     4.29                         3.93                  4.68                dB      extracted
+residual_offset         at most 12 mV                                                 3.31 (worst of 20)    2.35 (worst of 20)  mV      extracted
+cal_cycles              at most 64 cycles                63                           63                    63                  cycles  extracted
+supply_current          at most 11 mA                    4.48                                                                   mA      extracted
+coil_srf                at least 10 GHz                  10.46                        10.46                 10.46               GHz     schematic
+channel_pole            at least 1 MHz, at most 2 MHz    1.46                         1.51                  1.55                MHz     extracted
+tia_phase_margin        at least 45 deg                  58.52                        59.96                 59.18               deg     extracted
+cmfb_phase_margin       at least 45 deg                  58.68                        61.88                 57.79               deg     extracted
+startup                 at most 5 us                     0.77                         0.735                 0.775               us      extracted
+model_agreement         at most 1 dB                     0.584                        0.48                  0.678               dB      model against extracted
+logic_bench             at most 0                        0                                                                      count   model
+logic_reset             at most 0                        0                                                                      count   model
+logic_setup_slack       at least 0 ns                    38.58                                                                  ns      routed logic
+logic_hold_slack        at least 0 ns                    0.0962                                                                 ns      routed logic
+logic_route_violations  at most 0                        0                                                                      count   routed logic
+dac_lsb                 at least 2.7 mV, at most 3.3 mV  3.23                         2.84                  3.25                mV      extracted
+dac_range_low           at least 86.4 mV                 103.4                        90.88                 103.8               mV      extracted
+dac_range_high          at least 83.7 mV                 100.2                        88.09                 100.6               mV      extracted
+dac_return              at least -20 mV, at most 20 mV   -2.69                        1.63                  -6.12               mV      extracted
+switch_ron              at most 30 ohm                   11.78                        19.92                 9.23                ohm     extracted
+comparator_offset       at most 1.5 mV                   0.577 (sigma of 20 samples)                                            mV      extracted
+offset_forced           at most 12 mV                    1.38                         1.10                  1.67                mV      extracted
+first_cm_phase_margin   at least 45 deg                  107.3                        120.4                 109.2               deg     extracted
+tia_mim_area            at most 57692 um2                57,321                       57,321                57,321              um2     layout
+lub_violations          at most 0                        0                            0                     0                   count   layout
+wide_space_violations   at most 0                        0                            0                     0                   count   layout
+s11_mismatch            at most -10 dB                                                -15.13 (worst of 20)                      dB      extracted
+======================  ===============================  ===========================  ====================  ==================  ======  =======================
+
+Real-number model
+-----------------
+
+rtl/kasrx_model.sv models the channel at baseband. The down-converted differential current is
+(2/pi) Gm d times the pin voltage, with Gm the LNA transconductance from pin voltage to lna_out
+current with lna_out shorted and d the share of that current that reaches the quad with the LO
+held. The TIA turns it into output voltage with the transimpedance ZT and one pole, both measured
+with the inputs terminated by R_bb. The OTA offset sees a noise gain of 1 with the LO parked and
+no replica, 1 + 2 Rf / R_replica with the replica and 1 + 2 Rf / R_bb with the LO running. The DAC
+adds the measured output step of each bit and of the half unit, and the comparator decides against
+its measured offset. The rx bench measures every parameter on the blocks at its own corner and
+seed, runs the model around rtl/sar.sv in Icarus on the same timeline and compares its gain with
+the transistors'.
+
+===================================  =======  =======  =======  ====
+figure                               typ      slow     fast     unit
+===================================  =======  =======  =======  ====
+transistor conversion gain           44.25    42.11    45.14    dB
+model conversion gain                44.83    42.59    45.81    dB
+model minus transistors, magnitude   0.584    0.48     0.678    dB
+LNA transconductance Gm              62.30    62.41    62.07    mS
+quad current share d                 1.85     1.57     2.09
+transimpedance ZT at dc              2,874    2,585    2,805    ohm
+channel pole                         1.46     1.52     1.56     MHz
+noise gain, parked                   1.00     1.00     1.00
+noise gain, parked with the replica  24.69    22.75    25.07
+noise gain, LO running               25.54    22.43    28.52
+DAC LSB (bit 5 over 32)              3.23     2.84     3.24     mV
+half-LSB unit                        -1.62    -1.43    -1.63    mV
+comparator offset                    0.0128   0.215    -0.244   mV
+running offset, model                -0.189   -0.133   -0.149   mV
+running offset, transistors          -0.0413  -0.0349  -0.0232  mV
+===================================  =======  =======  =======  ====
+
+The model reads 0.5 to 0.7 dB above the transistors. d is taken with one switch pair held on,
+where the quad presents the TIA's input capacitance at 2.44 GHz; with the LO running it presents
+the commutated baseband impedance instead and switches through finite LO edges, which the ideal
+(2/pi) does not count.
+
+Calibration sweep
+-----------------
+
+`make cal-sweep` draws 200 dies through the model at typ and at ss, wcs, 85 C and 1.08 V. The
+nominal parameters come from the block runs at each corner, the spread of the OTA offset, the
+mid-code output, the comparator offset and each DAC step from 20 fixed-seed transistor samples,
+and the mid-code offset is swept across one LSB over the draws. Each draw calibrates with the LO
+parked and then runs the LO. A draw is over the limit where its residual exceeds the
+specification's 12 mV.
+
+.. written by benches/cal_sweep.tcl (make cal-sweep at commit 8fb5acc, 2026-12-25 21:20 UTC)
+
+=========================  =============  =============  ===========  =============  =============  ============  ======
+corner                     parked max mV  parked sigma   parked over  running max mV running sigma  running over  cycles
+=========================  =============  =============  ===========  =============  =============  ============  ======
+typ                                 3.93           1.23            0           3.86           1.25             0      63
+ss_wcs_hot                          5.58           1.54            0          11.35           3.55             0      63
+=========================  =============  =============  ===========  =============  =============  ============  ======
+
+Spread drawn from 20 fixed-seed samples of the offsets bench, one sigma in mV:
+
+- typ: OTA offset 0.377, comparator offset 0.577, mid-code output 0.712
+- ss_wcs_hot: OTA offset 0.394, comparator offset 0.564, mid-code output 0.825
+
+.. image:: cal_sweep.png
+
+The running residual of the model was compared once with the transistors, at typ with two
+fixed seeds, by `signoff sim signoff/kasrx.toml rx --corner typ --samples 2` (started 20:52 UTC
+on 2026-12-25 on the working tree that became commit 50da988, 39 minutes). Each run calibrates
+with the LO parked and then runs the LO; the model ran with the parameters that its own seed's
+block runs measured. The parked residual of the transistors is read from the run's waveform as
+the mean of bbp - bbn over 3.6 us to 3.95 us, before the LO starts.
+
+====  ==========================  ===================  ===========================  ====================
+seed  parked, transistors (mV)    parked, model (mV)   running, transistors (mV)    running, model (mV)
+====  ==========================  ===================  ===========================  ====================
+1     0.03                        1.93                 -6.10                        1.98
+2     1.04                        0.31                 0.66                         0.35
+====  ==========================  ===================  ===========================  ====================
+
+Every parked residual lies within 0.6 LSB of zero. Seed 2 agrees with the LO running. Seed 1
+does not: its transistors move by -6.1 mV when the LO starts, where the model moves by 0.05 mV.
+The model has no offset that appears only with the LO running, and the parked calibration does
+not see one either. Mismatched charge injection and LO feedthrough of the switches would give
+such an offset, but this run does not show its source. The running residuals of the sweep leave
+that part out, and two seeds cannot give its spread.
+
+Plots
+-----
+
+S11 over 2.40 to 2.48 GHz at each corner:
+
+.. image:: s11.png
+
+Baseband output at typ: the calibration with the LO parked, then the 1 MHz output with the LO
+running and a -50 dBm tone:
+
+.. image:: baseband.png
+
+The drawn core (kasrx_tia, kasrx_dac and kasrx_comparator):
+
+.. image:: core_layout.png
