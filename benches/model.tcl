@@ -1,7 +1,7 @@
 # parameters of the real-number model at one corner, for make cal-sweep
 
 set here [file dirname [file normalize [info script]]]
-foreach library {ngspice tone rbb lna model} {
+foreach library {ngspice tone rbb lna receiver model} {
     source [file join $here lib $library.tcl]
 }
 

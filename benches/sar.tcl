@@ -30,6 +30,7 @@ set failures [figure $bench failures]
 set cases [figure $bench cases]
 set tolerated [figure $bench tolerated]
 set unknown [figure $reset unknown_outputs]
+set from_zero [figure $reset unknown_outputs_reset_from_zero]
 set counted [llength [regexp -all -inline -line {^FAIL } $bench]]
 if {$counted != $failures} {
     error "sar: $counted FAIL lines against failures = $failures"
@@ -42,3 +43,12 @@ puts "failures = $failures"
 puts "unknown_outputs = $unknown"
 puts "sar_cases = $cases"
 puts "sar_tolerated = $tolerated"
+puts "unknown_outputs_reset_from_zero = $from_zero"
+
+# the first version of each check failed these; they stay in as listed misses
+foreach line [regexp -all -inline -line {^tolerated case .*$} $bench] {
+    puts "listed miss, not on the nearest code: [string range $line 10 end]"
+}
+if {$from_zero > 0} {
+    puts "listed miss: $from_zero output bits unknown at 1 ns with reset low from time zero, before any edge"
+}

@@ -206,9 +206,13 @@ SAR bench asking for the nearest code at every offset
    out from the model's pole and the held code how far from a boundary a decision can go wrong,
    accepts the code across the boundary there and counts such cases as tolerated, and still
    requires the nearest code everywhere else. Cases 0.3 LSB from a boundary start from the mid
-   code, so they stay outside that reach and must land exactly.
+   code, so they stay outside that reach and must land exactly. The cases off the nearest code (2 of 118) stay
+   in and are printed as listed misses by the sar bench.
 
 Reset test reading every output unknown
    The first reset test held rst_n low from time zero. An initialised low level gives the
    asynchronous reset no falling edge, so the outputs stayed unknown until the first clock edge
-   and all nine counted. Reset now falls from unknown at 1 ns, as it does at power-up.
+   and all nine counted. The test's main copy now lets reset fall from unknown at 1 ns, as it does
+   at power-up. A second copy keeps reset low from time zero; its nine unknown bits at 1 ns are
+   printed as unknown_outputs_reset_from_zero and as a listed miss. A simulation above kasrx must
+   therefore give rst_n a falling edge.

@@ -6,27 +6,34 @@ namespace eval model {
                     STEP5 STEP4 STEP3 STEP2 STEP1 STEP0 HALF_STEP VOS_COMP VCM}
 }
 
-# TIA with its DAC, bias and parked mixer, as during calibration, with every control held by
-# an ideal level; the comparator, parked, is the load
+# TIA with its DAC, bias and parked mixer, as during calibration: the code and the half unit
+# through standard-cell buffers, LO and lo_on through 50 ohm; the comparator, parked, is the load
 proc model::trim_deck {} {
-    return [list \
+    set lines [list \
         "vdd vdd 0 {vdd}" \
         "iref 0 iref 10u" \
         "xbias vdd 0 iref bias_lna bias_tia bias_dac kasrx_bias" \
         "xmd bias_lna bias_lna 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
-        "vlop lop 0 0" \
-        "vlon lon 0 0" \
+        "vlop lop_src 0 0" \
+        "rlop lop_src lop 50" \
+        "vlon lon_src 0 0" \
+        "rlon lon_src lon 50" \
         "xrl vdd lna_out 0 rsil w=2e-6 l=20e-6 b=0 m=1" \
         "xmixer lna_out lop lon inp inn 0 kasrx_mixer" \
         "xtia vdd 0 inp inn bbp bbn bias_tia lo_on kasrx_tia" \
         "xdac vdd 0 inp inn bias_dac b5 b4 b3 b2 b1 b0 half kasrx_dac" \
-        "vlo_on lo_on 0 0" \
-        "vb5 b5 0 0" "vb4 b4 0 0" "vb3 b3 0 0" "vb2 b2 0 0" "vb1 b1 0 0" "vb0 b0 0 0" "vhalf half 0 0" \
+        "vlo_on lo_on_src 0 0" \
+        "rlo_on lo_on_src lo_on 50"]
+    foreach bit {b5 b4 b3 b2 b1 b0 half} {
+        lappend lines "v$bit ${bit}_src 0 0" "x$bit $bit ${bit}_src vdd 0 sg13g2_buf_1"
+    }
+    lappend lines \
         "itest inp inn dc 0" \
         "cbbp bbp 0 2p" \
         "cbbn bbn 0 2p" \
         "vck ck 0 0" \
-        "xcomparator vdd 0 bbp bbn ck decision kasrx_comparator"]
+        "xcomparator vdd 0 bbp bbn ck decision kasrx_comparator"
+    return $lines
 }
 
 # one operating point: every source set, then the differential output as NAME_v
@@ -97,16 +104,11 @@ proc model::offsets {out r_replica} {
     return $result
 }
 
-# differential transimpedance at dc and its pole, inputs terminated by R_bb, LO parked and
-# lo_on high, as the running channel sees it
+# differential transimpedance at dc and its pole, on the receiver's terminated baseband
 proc model::transimpedance {r_bb} {
-    set lines [trim_deck]
+    set lines [receiver::terminated $r_bb]
     lappend lines \
-        "rbb inp inn [format %.6g $r_bb]" \
-        "iac inp inn dc 0 ac 1" \
         ".control" \
-        "alter vb5 dc = [ngspice::setting VDD]" \
-        "alter vlo_on dc = [ngspice::setting VDD]" \
         "op" \
         "ac dec 50 1e4 1e8" \
         "let zt = mag(v(bbp) - v(bbn)) / 2" \
@@ -171,7 +173,7 @@ proc model::simulate {parameters} {
     set handle [open [file join $dir rx_model.log] w]
     puts $handle $log
     close $handle
-    if {[regexp -line {^.*(error|fatal).*$} $log line]} {
+    if {[regexp -nocase -line {^.*(error|fatal).*$} $log line]} {
         error "model: '$line', see [file join $dir rx_model.log]"
     }
     set figures [ngspice::figures $log]

@@ -2,9 +2,10 @@
 
 namespace eval receiver {}
 
-# differential output noise in V^2/Hz at frequency, LO parked and code 0
-proc receiver::baseband_noise {r_bb frequency} {
-    set body [join [list \
+# TIA with its DAC at code 0 and its comparator, lo_on high, inputs terminated by R_bb and driven
+# by inoise (ac 1) between inp and inn
+proc receiver::terminated {r_bb} {
+    return [list \
         "vdd vdd 0 {vdd}" \
         "iref 0 iref 10u" \
         "xbias vdd 0 iref bias_lna bias_tia bias_dac kasrx_bias" \
@@ -17,7 +18,13 @@ proc receiver::baseband_noise {r_bb frequency} {
         "rbb inp inn [format %.4g $r_bb]" \
         "inoise inp inn dc 0 ac 1" \
         "cbbp bbp 0 2p" \
-        "cbbn bbn 0 2p" \
+        "cbbn bbn 0 2p"]
+}
+
+# differential output noise in V^2/Hz at frequency, LO parked and code 0
+proc receiver::baseband_noise {r_bb frequency} {
+    set body [join [list \
+        {*}[terminated $r_bb] \
         ".control" \
         "op" \
         "noise v(bbp,bbn) inoise lin 1 $frequency $frequency 1" \

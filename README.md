@@ -137,7 +137,11 @@ decision strobed 450 ns after a large code step can still go the wrong way near 
 within the reach that the model's pole gives the code across the boundary is accepted and counted
 as tolerated (sar_tolerated); everywhere else the nearest code is required. The reset test
 (benches/model/sar_reset.sv) lets reset fall from unknown with cal_en and comp unknown, releases
-it and counts every output bit that is unknown at any of 12 checks. The flow bench runs the stock
+it and counts every output bit that is unknown at any of 12 checks. The first version of each
+check failed cases that stay in as listed misses, printed by the bench and kept in signoff/pending:
+the two tolerated calibrations, and a copy of the SAR whose reset is low from time zero, whose
+nine outputs stay unknown until the first clock edge because RTL simulation resets on the falling
+edge. The flow bench runs the stock
 OpenROAD flow on the same RTL. The planted logic fault (tests/faults/sar_polarity.patch) decides
 bit 2 on the inverted comparator output.
 
