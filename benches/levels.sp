@@ -15,7 +15,8 @@ rs rfin_src 0 50
 cblock rfin_src rfin 100p
 
 * lna and coils
-xfront vdd 0 rfin lna_out bias_lna kasrx_front
+xfront vdd 0 rfin lna_out bias_lna lna_on kasrx_front
+xlna_on lna_on vdd 0 sg13g2_tiehi
 
 * lo held with lop high, so rfp reaches inp and rfn reaches inn
 vlop lop_src 0 {vdd}

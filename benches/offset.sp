@@ -1,7 +1,7 @@
 kasrx offset calibration, LO parked, R_bb replica in place
 .include ../cells/kasrx_rx.spice
 
-xrx vdd 0 rfin lop lon iref clk rst_n cal_en cal_done lo_on bbp bbn kasrx_rx
+xrx vdd 0 rfin lop lon iref clk rst_n cal_en cal_done lo_on lna_on bbp bbn kasrx_rx
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -16,6 +16,8 @@ vlon lon_src 0 0
 rlon lon_src lon 50
 vlo_on lo_on_src 0 0
 rlo_on lo_on_src lo_on 50
+vlna_on lna_on_src 0 0
+rlna_on lna_on_src lna_on 50
 
 * clock, reset and enable, each through 50 ohm with 1 ns edges
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)

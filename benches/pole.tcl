@@ -25,7 +25,7 @@ set body [join [list \
     "vrf2 rf_top rf_src dc 0 sin(0 $emf [expr {$lo + $high}] 0 0 0)" \
     "rs rf_top rf_block 50" \
     "cblock rf_block rfin 100p" \
-    "xfront vdd 0 rfin lna_out bias_lna kasrx_front" \
+    "xfront vdd 0 rfin lna_out bias_lna one kasrx_front" \
     "xmixer lna_out lop lon inp inn 0 kasrx_mixer" \
     [rbb::lo_sources 0] \
     "xtia vdd 0 inp inn bbp bbn bias_tia one kasrx_tia" \

@@ -13,7 +13,8 @@ Cblock p1 rfin 100p
 * LNA and coils
 * the front end's vdd pin carries the LNA current, and under 1 uA of start-up pull-up
 Vld vdd ld_top dc 0
-Xfront ld_top 0 rfin lna_out bias_lna kasrx_front
+Xfront ld_top 0 rfin lna_out bias_lna lna_on kasrx_front
+Xlna_on lna_on vdd 0 sg13g2_tiehi
 
 * bias, and the mixer into the TIA with the LO frozen
 Iref vdd iref dc 10u

@@ -6,7 +6,8 @@
 * bias, LNA, TIA and mixer with the LO parked, as in calibration
 .subckt startup_chain vdd iref
 xbias vdd 0 iref lna_bias tia_bias vdd kasrx_bias
-xfront vdd 0 rfin lna_out lna_bias kasrx_front
+xfront vdd 0 rfin lna_out lna_bias lna_on kasrx_front
+xlna_on lna_on vdd 0 sg13g2_tielo
 xcblock rfin rf_dc cap_cmim w=55u l=55u m=1
 xrant rf_dc 0 0 rsil w=2u l=13u b=0 m=1
 xtia vdd 0 inp inn outp outn tia_bias lo_on kasrx_tia

@@ -87,7 +87,8 @@ proc front_end {} {
 xrant rfin ant_dc 0 rsil w=2u l=13u b=0 m=1
 xcant1 ant_dc 0 cap_cmim w=55u l=55u m=1
 xcant2 ant_dc 0 cap_cmim w=55u l=55u m=1
-xfront vdd 0 rfin lna_out lna_ibias kasrx_front
+xfront vdd 0 rfin lna_out lna_ibias lna_on kasrx_front
+xlna_on lna_on vdd 0 sg13g2_tiehi
 }
 }
 
@@ -333,6 +334,7 @@ ikp 0 x1p pulse(0 5u 100n 1n 1n 200n 10)
 ikn 0 x1n pulse(0 5u 100n 1n 1n 200n 10)
 .control
 tran 0.5n 600n
+rusage all
 let cmx = (v(x1p) + v(x1n)) / 2
 meas tran x_before find cmx at=95n
 meas tran x_peak max cmx from=100n to=300n
@@ -347,6 +349,7 @@ echo first_cm_kick_return_mv = \$&back
 .endc
 "
 set log [ngspice::run tia_kick $body 10]
+ngspice::points tia_kick $log
 foreach name {first_cm_kick_mv first_cm_kick_overshoot_pct first_cm_kick_return_mv} {
     puts "$name = [ngspice::figure $log $name]"
 }

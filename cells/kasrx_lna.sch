@@ -9,7 +9,7 @@ N 620 100 720 100 {lab=out}
 N 720 100 800 100 {lab=out}
 N 620 180 720 180 {lab=vss}
 N 720 180 720 160 {lab=vss}
-N 540 180 580 180 {lab=vdd}
+N 480 180 580 180 {lab=casc}
 N 620 210 620 240 {lab=drain0}
 N 620 240 620 270 {lab=drain0}
 N 620 240 720 240 {lab=drain0}
@@ -90,7 +90,6 @@ C {ipin.sym} -420 40 0 0 {name=p6 lab=ibias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M0 l=0.13u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=77.5p ad=76p ps=441u pd=430.4u}
 C {lab_pin.sym} 720 300 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=M1 l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=39.5p ad=38p ps=225.8u pd=215.2u}
-C {lab_pin.sym} 540 180 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 720 180 0 1 {name=l8 lab=vss}
 C {lab_wire.sym} 680 240 0 0 {name=l1 lab=drain0}
 C {sg13g2_pr/rsil.sym} 460 250 0 0 {name=R1 w=0.5e-6 l=400e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -126,3 +125,31 @@ T {replica of M1, two of its fingers with the gate at vdd, so the reference drai
 T {common gate from ibias to gref closes the loop. At 100 um it runs in weak inversion, which keeps ibias within the headroom of the bias mirror.} -580 -40 0 0 0.25 0.25 {}
 T {pull-down of gref, 3 % of ibias} -70 440 0 0 0.25 0.25 {}
 T {M8 feeds gref at start-up until the reference conducts and M6 pulls kick below the 0.5 uA of M7} -580 470 0 0 0.25 0.25 {}
+N 140 70 180 70 {lab=lna_on}
+N 180 40 180 100 {lab=lna_on}
+N 220 70 340 70 {lab=lna_off}
+N 340 40 340 100 {lab=lna_off}
+N 380 70 480 70 {lab=casc}
+N 480 70 480 130 {lab=casc}
+N 480 130 480 180 {lab=casc}
+C {ipin.sym} 140 70 0 0 {name=p7 lab=lna_on}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 40 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 220 10 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 220 40 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 220 100 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 220 130 0 1 {name=l133 lab=vss}
+C {lab_wire.sym} 300 70 0 0 {name=l134 lab=lna_off}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 40 0 0 {name=M11 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=64.24u pd=43.04u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 100 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 380 10 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 380 40 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 380 100 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 380 130 0 1 {name=l138 lab=vss}
+C {lab_wire.sym} 440 70 0 0 {name=l139 lab=casc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 130 0 0 {name=M13 l=0.5u w=1280u ng=256 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=248p ad=243.2p ps=1411u pd=1377u}
+C {lab_pin.sym} 520 100 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 520 130 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 520 160 0 1 {name=l142 lab=vss}
+T {lna_on low turns the cascode off, so the LNA is muted while lna_out keeps its coil and drain capacitance} 120 -60 0 0 0.25 0.25 {}
+T {MOS capacitor of about 8 pF, the cascode gate's AC ground at 2.44 GHz, as no MIM is left for it. Smaller values cost gain: 2 pF lost 0.15 dB} 480 200 0 0 0.25 0.25 {}

@@ -2,17 +2,17 @@
 .include kasrx_sar.spice
 
 * LNA with its coils, which stay outside the drawn core
-.subckt kasrx_front vdd vss rfin lna_out bias_lna
+.subckt kasrx_front vdd vss rfin lna_out bias_lna lna_on
 xlg rfin gate coil_lg
 xls src vss coil_ls
 xld vdd lna_out coil_ld
-xlna vdd vss gate src lna_out bias_lna kasrx_lna
+xlna vdd vss gate src lna_out bias_lna lna_on kasrx_lna
 xw_gate gate vss cparasitic c=20f
 .ends kasrx_front
 
-.subckt kasrx_rx vdd vss rfin lop lon iref clk rst_n cal_en cal_done lo_on bbp bbn
+.subckt kasrx_rx vdd vss rfin lop lon iref clk rst_n cal_en cal_done lo_on lna_on bbp bbn
 xbias vdd vss iref bias_lna bias_tia bias_dac kasrx_bias
-xfront vdd vss rfin lna_out bias_lna kasrx_front
+xfront vdd vss rfin lna_out bias_lna lna_on kasrx_front
 xmixer lna_out lop lon inp inn vss kasrx_mixer
 xtia vdd vss inp inn bbp bbn bias_tia lo_on kasrx_tia
 xdac vdd vss inp inn bias_dac code5 code4 code3 code2 code1 code0 half kasrx_dac

@@ -8,7 +8,8 @@ namespace eval lna {
 
 # one kasrx_front (LNA, coils and gate wire) with its bias; suffix names the copy
 proc lna::front {suffix load} {
-    set lines [list "xfront_$suffix vdd 0 rfin_$suffix out_$suffix bias_$suffix kasrx_front"]
+    set lines [list "xfront_$suffix vdd 0 rfin_$suffix out_$suffix bias_$suffix lna_on_$suffix kasrx_front" \
+        "xlna_on_$suffix lna_on_$suffix vdd 0 sg13g2_tiehi"]
     if {$load eq "stand_in"} {
         lappend lines "* what the bias block's LNA branch supplies" \
             "iref_$suffix vdd bias_$suffix dc 135u"
@@ -168,4 +169,60 @@ proc lna::measure {{load mixer}} {
 
     return [dict create f_lna $f_lna gm_ms [dict get $figures gm_ms] share [dict get $figures share] \
                 pin_to_emf [dict get $figures pin_to_emf] s11_db [dict get $figures s11_db]]
+}
+
+# dict lna_wake_us lna_mute_db: the LNA current into the stand-in load at 2.44 GHz while lna_on
+# rises at 100 ns; wake is the time after the edge until the amplitude, taken over 50 LO periods,
+# stays within 1 % of its final value
+proc lna::wake {} {
+    variable frequency
+    set edge 100e-9
+    set stop 700e-9
+    set window [expr {50.0 / $frequency}]
+    set emf [expr {sqrt(8 * 50 * 1e-3 * pow(10, -50 / 10.0))}]
+    set top [ngspice::inline [file join $ngspice::root cells kasrx_rx.spice]]
+    set body [join [list \
+        $top \
+        "vdd vdd 0 {vdd}" \
+        "iref vdd iref 10u" \
+        "xbias vdd 0 iref bias_lna bias_tia bias_dac kasrx_bias" \
+        "vdac vdd bias_dac dc 0" \
+        "vrf rf_src 0 dc 0 sin(0 $emf $frequency 0 0 0)" \
+        "rs rf_src rf_block 50" \
+        "cblock rf_block rfin 100p" \
+        "xfront vdd 0 rfin lna_out bias_lna lna_on kasrx_front" \
+        "vlna_on lna_on_src 0 pwl(0 0 $edge 0 [expr {$edge + 1e-9}] {vdd})" \
+        "rlna_on lna_on_src lna_on 50" \
+        "vquad lna_out quad 0" \
+        "xcc quad load cap_cmim w=36e-6 l=36e-6" \
+        "xrload load 0 0 rsil w=4e-6 l=21e-6 b=0" \
+        ".options method=gear reltol=1e-4" \
+        ".tran 10p $stop 0" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save i(vquad) v(lna_on)" \
+        "run" \
+        "rusage all" \
+        "wrdata wake.dat i(vquad)" \
+        ".endc"] \n]
+    set log [ngspice::run wake $body 10]
+    ngspice::points wake $log
+
+    set data [tone::read [file join [ngspice::setting DIR] wake.dat]]
+    set amplitudes {}
+    for {set start 0.0} {$start + $window <= $stop} {set start [expr {$start + $window}]} {
+        lappend amplitudes [list [expr {$start + $window}] [tone::amplitude $data 1 $frequency $start [expr {$start + $window}]]]
+    }
+    set final [expr {([lindex $amplitudes end 1] + [lindex $amplitudes end-1 1]) / 2.0}]
+    set muted [lindex $amplitudes 0 1]
+    if {$final <= 0} {error "lna: no signal current with lna_on high"}
+    set settled $edge
+    foreach pair $amplitudes {
+        lassign $pair end amplitude
+        if {abs($amplitude - $final) > 0.01 * $final} {set settled $end}
+    }
+    if {$settled >= [lindex $amplitudes end-2 0]} {error "lna: the LNA current has not settled by $stop s"}
+    return [dict create lna_wake_us [expr {1e6 * ($settled - $edge)}] \
+                lna_mute_db [expr {20 * log10(max($muted, 1e-15) / $final)}]]
 }

@@ -34,7 +34,7 @@ proc rbb::measure {{amplitude 2e-6}} {
         "xbias vdd 0 iref bias_lna bias_tia bias_dac kasrx_bias" \
         "rs rfin_src 0 50" \
         "cblock rfin_src rfin 100p" \
-        "xfront vdd 0 rfin lna_out bias_lna kasrx_front" \
+        "xfront vdd 0 rfin lna_out bias_lna one kasrx_front" \
         "xmixer lna_out lop lon mixp mixn 0 kasrx_mixer" \
         [lo_sources 0] \
         "vmixp inp mixp 0" \
@@ -55,9 +55,10 @@ proc rbb::measure {{amplitude 2e-6}} {
         "set wr_vecnames" \
         "save v(inp) v(inn) i(vmixp) i(vmixn)" \
         "run" \
+        "rusage all" \
         "wrdata rbb.dat v(inp) v(inn) i(vmixp) i(vmixn)" \
         ".endc"] \n]
-    ngspice::run rbb $body
+    ngspice::points rbb [ngspice::run rbb $body]
 
     set data [tone::read [file join [ngspice::setting DIR] rbb.dat]]
     foreach column {1 2 3 4} name {vp vn ip in} {
