@@ -55,4 +55,26 @@ test ngspice-check-aborted {an aborted run fails, its line named whole} -body {
     ngspice::check deck "doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n" "" deck.log
 } -returnCodes error -match glob -result {*'doAnalyses: TRAN:  Timestep too small'*}
 
+# ngspice::points on rusage reports in the shape ngspice 45 prints
+
+set report "Transient timepoints = 66338\nAccepted timepoints = 52852\nRejected timepoints = 13486\nTotal analysis time (seconds) = 179.673\nTransient analysis time = 179.354\nTransient load time = 153.409\n"
+
+test ngspice-points-read {accepted and rejected points and the transient's CPU seconds, not the total's} -body {
+    set found [ngspice::points rx $report]
+    list [dict get $found accepted] [dict get $found rejected] [dict get $found cpu_s]
+} -output "rx_accepted = 52852\nrx_rejected = 13486\nrx_cpu_s = 179.354\n" -result {52852 13486 179.354}
+
+test ngspice-points-swapped {rejected points are not taken for accepted ones} -body {
+    set found [ngspice::points rx "Rejected timepoints = 5\nAccepted timepoints = 700\nTransient analysis time = 1.5\n"]
+    list [dict get $found accepted] [dict get $found rejected]
+} -output "rx_accepted = 700\nrx_rejected = 5\nrx_cpu_s = 1.5\n" -result {700 5}
+
+test ngspice-points-missing {a log without the rusage report fails} -body {
+    ngspice::points rx "gain = 3.2\n"
+} -returnCodes error -match glob -result {*accepted*}
+
+test ngspice-points-two-runs {two transients in one log are not read as one} -body {
+    ngspice::points rx "$report$report"
+} -returnCodes error -match glob -result {*2 lines*}
+
 cleanupTests

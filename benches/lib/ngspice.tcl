@@ -137,3 +137,24 @@ proc ngspice::figure {text name} {
     }
     return [dict get $found $name]
 }
+
+# accepted and rejected points and CPU seconds of a transient, from 'rusage all' after its run;
+# printed as name_accepted, name_rejected and name_cpu_s, and returned as a dict
+proc ngspice::points {name text} {
+    set found [dict create]
+    foreach {key pattern} {
+        accepted {^\s*Accepted timepoints\s*=\s*(\d+)\s*$}
+        rejected {^\s*Rejected timepoints\s*=\s*(\d+)\s*$}
+        cpu_s {^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)\s*$}
+    } {
+        set values [regexp -all -inline -line $pattern $text]
+        if {[llength $values] != 2} {
+            error "ngspice $name: [expr {[llength $values] / 2}] lines of '$key' in the rusage report, not one"
+        }
+        dict set found $key [lindex $values 1]
+    }
+    dict for {key value} $found {
+        puts [format "%s_%s = %s" $name $key $value]
+    }
+    return $found
+}
