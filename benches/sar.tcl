@@ -29,6 +29,7 @@ set reset [simulate sar_reset [list $sar [file join $root benches model sar_rese
 set failures [figure $bench failures]
 set cases [figure $bench cases]
 set tolerated [figure $bench tolerated]
+set sequences [figure $bench sequences]
 set unknown [figure $reset unknown_outputs]
 set from_zero [figure $reset unknown_outputs_reset_from_zero]
 set counted [llength [regexp -all -inline -line {^FAIL } $bench]]
@@ -38,15 +39,19 @@ if {$counted != $failures} {
 if {$cases < 100} {
     error "sar: only $cases cases ran"
 }
+if {$sequences < 10} {
+    error "sar: only $sequences calibration sequences ran"
+}
 
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
 puts "sar_cases = $cases"
+puts "sar_sequences = $sequences"
 puts "sar_tolerated = $tolerated"
 puts "unknown_outputs_reset_from_zero = $from_zero"
 
 # the first version of each check failed these; they stay in as listed misses
-foreach line [regexp -all -inline -line {^tolerated case .*$} $bench] {
+foreach line [regexp -all -inline -line {^tolerated (?:case|sequence) .*$} $bench] {
     puts "listed miss, not on the nearest code: [string range $line 10 end]"
 }
 if {$from_zero > 0} {

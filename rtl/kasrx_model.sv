@@ -3,7 +3,7 @@
 // Real-number model of the kasrx in-phase channel at baseband. rf_in is the antenna-pin voltage
 // seen at the LO: a tone of amplitude A at f_LO + f gives A cos(2 pi f t). Each parameter is a
 // figure that the rx bench measures on the blocks at its corner and seed; the defaults are its
-// typical figures at the nominal seed.
+// typical figures at the nominal seed. VOS_LO is not measured there and defaults to zero.
 module kasrx_model #(
     // lna and mixer at 2.44 GHz
     parameter real GM        = 62.3e-3,    // S, pin voltage to lna_out current, output shorted
@@ -29,6 +29,7 @@ module kasrx_model #(
     parameter real STEP0     = 3.247e-3,
     parameter real HALF_STEP = -1.624e-3,
     parameter real VOS_COMP  = 0.0,        // V, bbp - bbn at which the decision turns high
+    parameter real VOS_LO    = 0.0,        // V, added while the lo runs
 
     parameter real VCM       = 0.306,
     parameter real TIME_STEP = 1.0         // ns
@@ -36,6 +37,7 @@ module kasrx_model #(
     input  real        rf_in,
     input  logic       lo_run,
     input  logic       lo_on,
+    input  logic       lna_on,
     input  logic [5:0] code,
     input  logic       half,
     input  logic       strobe,
@@ -49,6 +51,7 @@ module kasrx_model #(
     // mismatch of one die; a testbench may set these between calibrations
     real vos_ota  = VOS_OTA;
     real vos_comp = VOS_COMP;
+    real vos_lo   = VOS_LO;
     real v_mid    = V_MID;
     real step [0:5] = '{STEP0, STEP1, STEP2, STEP3, STEP4, STEP5};
     real half_step = HALF_STEP;
@@ -62,6 +65,12 @@ module kasrx_model #(
         return 1.0 + 2.0 * RF * conductance;
     endfunction
 
+    // output offset of the state. vos_lo is the charge that the switch pairs pump between inp and
+    // inn while the lo runs (rfp and rfn float at dc), apart from the noise-gain change.
+    function automatic real offset(input logic running, input logic replica_off);
+        return vos_ota * noise_gain(running, replica_off) + (running ? vos_lo : 0.0);
+    endfunction
+
     // trim dac
     function automatic real dac_output(input logic [5:0] trial, input logic half_on);
         real sum;
@@ -72,15 +81,16 @@ module kasrx_model #(
         return sum;
     endfunction
 
-    // commutated lna current, (2/pi) of it differential, into the transimpedance
-    function automatic real signal_output(input logic running, input real pin);
-        return running ? (2.0 / PI) * GM * SHARE * ZT * pin : 0.0;
+    // commutated lna current, (2/pi) of it differential, into the transimpedance; lna_on low
+    // mutes the lna at its cascode gate
+    function automatic real signal_output(input logic running, input logic amplifying, input real pin);
+        return running && amplifying ? (2.0 / PI) * GM * SHARE * ZT * pin : 0.0;
     endfunction
 
     // channel pole
     always #(TIME_STEP) begin
         real target;
-        target = vos_ota * noise_gain(lo_run, lo_on) + dac_output(code, half) + signal_output(lo_run, rf_in);
+        target = offset(lo_run, lo_on) + dac_output(code, half) + signal_output(lo_run, lna_on, rf_in);
         output_v += (target - output_v) * (1.0 - $exp(-2.0 * PI * POLE * TIME_STEP * 1e-9));
     end
 

@@ -13,6 +13,7 @@ module rx_model;
     logic cal_en = 1'b0;
     logic lo_run = 1'b0;
     logic lo_on = 1'b0;
+    logic lna_on = 1'b0;
     real  rf_in = 0.0;
 
     logic       cal_done, strobe, half, decision;
@@ -20,7 +21,7 @@ module rx_model;
     real        bbp, bbn;
 
     kasrx_model model (
-        .rf_in(rf_in), .lo_run(lo_run), .lo_on(lo_on), .code(code), .half(half),
+        .rf_in(rf_in), .lo_run(lo_run), .lo_on(lo_on), .lna_on(lna_on), .code(code), .half(half),
         .strobe(strobe), .bbp(bbp), .bbn(bbn), .decision(decision)
     );
 
@@ -48,6 +49,7 @@ module rx_model;
         #3500 parked_v = bbp - bbn;
         #100 lo_run = 1'b1;
         lo_on = 1'b1;
+        lna_on = 1'b1;
         #500;
         repeat (1000) begin
             #1;
