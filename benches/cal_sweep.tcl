@@ -1,6 +1,7 @@
 # make cal-sweep: mismatch draws through the model at each corner of the sweep configuration.
 # Nominal parameters come from the model bench, the spread of each mismatch-driven parameter
-# from the offsets bench's fixed-seed samples. Writes the table, summary and histogram.
+# from the offsets bench's fixed-seed samples, and the spread of the LO-induced offset from the
+# offset_running samples on the same seeds. Writes the tables, summary and histogram.
 #   tclsh benches/cal_sweep.tcl RUNS OUTPUT
 
 package require Tcl 8.6
@@ -15,6 +16,7 @@ set corners {typ ss_wcs_hot}
 set draws 200
 set seed 2441
 set samples 20
+set whole 5
 set limit_mv 12.0
 set spread {vos_ota v_mid vos_comp step0 step1 step2 step3 step4 step5 half_step}
 
@@ -29,21 +31,40 @@ proc read_log {path} {
 set work [file join $runs sweep]
 file mkdir $work
 set rows {}
+set seed_rows {}
 set summary {}
+set lo_spread {}
 
 foreach corner $corners {
     set nominal [read_log [file join $runs model spec model $corner command.log]]
-    set logs [lsort [glob -nocomplain [file join $runs offsets spec offsets ${corner}_sample_* command.log]]]
-    if {[llength $logs] != $samples} {
-        error "cal-sweep: [llength $logs] offset samples at $corner, not $samples"
+    set offsets [sweep::samples [file join $runs offsets spec offsets] $corner command.log]
+    set running [sweep::samples [file join $runs running spec offset_running] $corner run.log]
+    foreach {name found} [list offsets $offsets offset_running $running] {
+        if {[dict size $found] != $samples} {
+            error "cal-sweep: [dict size $found] $name samples at $corner, not $samples"
+        }
     }
     set values [dict create]
-    foreach path $logs {
-        set figures [read_log $path]
-        foreach name $spread {
-            if {![dict exists $figures $name]} {error "cal-sweep: no $name in $path"}
-            dict lappend values $name [dict get $figures $name]
-        }
+    foreach name $spread {
+        dict set values $name [dict values [sweep::each $offsets $name]]
+    }
+
+    # LO-induced part of each seed's shift, less what the model's noise-gain change gives
+    foreach name {rf r_bb r_replica} {
+        if {![dict exists $nominal $name]} {error "cal-sweep: no $name in the model bench's log at $corner"}
+    }
+    set ota [sweep::each $offsets vos_ota]
+    set sequence [sweep::running $running $whole]
+    set lo_parts [sweep::lo_offsets [dict get $sequence lo_shift] $ota \
+        [dict get $nominal rf] [dict get $nominal r_bb] [dict get $nominal r_replica]]
+    set sigma_lo [sweep::sigma [dict values $lo_parts]]
+    set mean_lo [expr {[tcl::mathop::+ {*}[dict values $lo_parts]] / double([dict size $lo_parts])}]
+    dict set lo_spread $corner [list $sigma_lo $mean_lo]
+    dict for {seed part} $lo_parts {
+        set shift [dict get $sequence lo_shift $seed]
+        set residual [expr {[dict exists $sequence residual $seed] ? [dict get $sequence residual $seed] : ""}]
+        lappend seed_rows [format "%s,%d,%s,%.4f,%.4f,%.4f,%s" $corner $seed $shift \
+            [expr {1e3 * [dict get $ota $seed]}] [expr {$shift - $part}] $part $residual]
     }
 
     set handle [open [file join $work sweep_parameters.svh] w]
@@ -53,6 +74,7 @@ foreach corner $corners {
     foreach name $spread {
         puts $handle [format "localparam real SIGMA_%s = %.9g;" [string toupper $name] [sweep::sigma [dict get $values $name]]]
     }
+    puts $handle [format "localparam real SIGMA_VOS_LO = %.9g;" [expr {1e-3 * $sigma_lo}]]
     foreach name {gm share zt pole rf r_bb r_replica vos_ota v_mid step5 step4 step3 step2 step1 step0
                   half_step vos_comp vcm} {
         if {![dict exists $nominal $name]} {error "cal-sweep: no $name in the model bench's log at $corner"}
@@ -67,18 +89,19 @@ foreach corner $corners {
     if {![regexp -line "^draws = $draws\\s*\$" $log]} {error "cal-sweep: the model run at $corner did not finish: $log"}
 
     set handle [open [file join $work $corner.csv]]
-    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
+    set lines [split [string trim [read $handle]] \n]
     close $handle
+    set header [lindex $lines 0]
+    set lines [lrange $lines 1 end]
     if {[llength $lines] != $draws} {error "cal-sweep: [llength $lines] draws at $corner, not $draws"}
 
     foreach line $lines {
         lappend rows "$corner,$line"
     }
-    set figures [sweep::summary $lines $limit_mv]
-    dict set summary $corner [list {*}[dict values $figures] \
-        [expr {1e3 * [sweep::sigma [dict get $values vos_ota]]}] \
-        [expr {1e3 * [sweep::sigma [dict get $values vos_comp]]}] \
-        [expr {1e3 * [sweep::sigma [dict get $values v_mid]]}]]
+    dict set summary $corner [dict merge [sweep::summary $header $lines $limit_mv] [dict create \
+        ota [expr {1e3 * [sweep::sigma [dict get $values vos_ota]]}] \
+        comp [expr {1e3 * [sweep::sigma [dict get $values vos_comp]]}] \
+        mid [expr {1e3 * [sweep::sigma [dict get $values v_mid]]}]]]
 }
 
 # the run that made these files
@@ -88,29 +111,57 @@ set run "make cal-sweep at commit $commit[expr {$changed eq "" ? "" : " with unc
 
 set handle [open $output.csv w]
 puts $handle "# written by benches/cal_sweep.tcl ($run)"
-puts $handle "corner,draw,code,cycles,parked_mv,running_mv,ota_offset_mv,mid_offset_mv,comp_offset_mv"
+puts $handle "corner,$header"
 puts $handle [join $rows \n]
 close $handle
 
+set handle [open ${output}_seeds.csv w]
+puts $handle "# written by benches/cal_sweep.tcl ($run)"
+puts $handle "corner,seed,lo_shift_mv,ota_offset_mv,noise_gain_part_mv,lo_offset_mv,residual_mv"
+puts $handle [join $seed_rows \n]
+close $handle
+
+set rule "==========  ============================  ==========  ==========  ==========  ======"
 set handle [open $output.rst w]
 puts $handle ".. written by benches/cal_sweep.tcl ($run)"
 puts $handle ""
-puts $handle "=========================  =============  =============  ===========  =============  =============  ============  ======"
-puts $handle "corner                     parked max mV  parked sigma   parked over  running max mV running sigma  running over  cycles"
-puts $handle "=========================  =============  =============  ===========  =============  =============  ============  ======"
+puts $handle $rule
+puts $handle "corner      residual                      max mV      sigma mV    over limit  cycles"
+puts $handle $rule
 dict for {corner figures} $summary {
-    lassign $figures worst_parked sigma_parked over_parked worst_running sigma_running over_running slowest
-    puts $handle [format "%-25s  %13.2f  %13.2f  %11d  %13.2f  %13.2f  %12d  %6d" $corner \
-        $worst_parked $sigma_parked $over_parked $worst_running $sigma_running $over_running $slowest]
+    foreach state {parked before running} \
+            label {"parked" "running, before its search" "running, after its search"} \
+            cycles [list [dict get $figures parked_cycles] "" [dict get $figures running_cycles]] {
+        puts $handle [format "%-10s  %-28s  %10.2f  %10.2f  %10d  %6s" $corner $label \
+            [dict get $figures ${state}_max] [dict get $figures ${state}_sigma] [dict get $figures ${state}_over] $cycles]
+    }
 }
-puts $handle "=========================  =============  =============  ===========  =============  =============  ============  ======"
+puts $handle $rule
 puts $handle ""
-puts $handle "Spread drawn from $samples fixed-seed samples of the offsets bench, one sigma in mV:"
+puts $handle "The limit is the specification's [format %g $limit_mv] mV. Cycles are the most from cal_en to cal_done of each search."
+puts $handle ""
+puts $handle "Spread drawn from $samples fixed-seed samples of the offsets bench and of offset_running, one sigma in mV:"
 puts $handle ""
 dict for {corner figures} $summary {
-    lassign [lrange $figures 7 9] ota comp mid
-    puts $handle [format "- %s: OTA offset %.3f, comparator offset %.3f, mid-code output %.3f" $corner $ota $comp $mid]
+    lassign [dict get $lo_spread $corner] sigma_lo mean_lo
+    puts $handle [format "- %s: OTA offset %.3f, comparator offset %.3f, mid-code output %.3f, LO-induced offset %.3f (mean %.3f, not drawn)" \
+        $corner [dict get $figures ota] [dict get $figures comp] [dict get $figures mid] $sigma_lo $mean_lo]
 }
+puts $handle ""
+puts $handle "Seed by seed, the output shift when the LO starts, the OTA offset's part of it (input offset"
+puts $handle "times the noise-gain change from parked with the replica to running), the LO-induced rest, and"
+puts $handle "the residual of the seeds that ran the whole sequence, in mV:"
+puts $handle ""
+set rule "==========  ====  ========  =============  ===============  ==========  ========"
+puts $handle $rule
+puts $handle "corner      seed  LO shift  OTA offset     noise-gain part  LO-induced  residual"
+puts $handle $rule
+foreach line $seed_rows {
+    lassign [split $line ,] corner seed shift ota gain_part part residual
+    puts $handle [format "%-10s  %4d  %8.2f  %13.3f  %15.2f  %10.2f  %8s" $corner $seed $shift $ota $gain_part $part \
+        [expr {$residual eq "" ? "" : [format %.2f $residual]}]]
+}
+puts $handle $rule
 close $handle
 
 # histogram of the residuals, 0.5 mV bins
@@ -124,9 +175,11 @@ puts $plot "set style fill transparent solid 0.45 noborder"
 puts $plot "set key top left noenhanced"
 puts $plot "bin(x) = 0.5 * floor(x / 0.5) + 0.25"
 set series {}
+set columns [split "corner,$header" ,]
 foreach corner $corners color {"#1f77b4" "#d62728"} label {"typ" "ss, wcs, 85 C, 1.08 V"} {
-    foreach column {5 6} state {parked running} {
-        set style [expr {$state eq "parked" ? "boxes lc rgb '$color'" : "steps lw 2 dt 2 lc rgb '$color'"}]
+    foreach name {parked_mv before_mv running_mv} state {parked "before the running search" running} \
+            style [list "boxes lc rgb '$color'" "steps lw 1 lc rgb '$color'" "steps lw 2 dt 2 lc rgb '$color'"] {
+        set column [expr {[lsearch -exact $columns $name] + 1}]
         lappend series "'$output.csv' every ::1 using (strcol(1) eq '$corner' ? bin(\$$column) : NaN):(1) smooth frequency with $style title '$label, $state'"
     }
 }
@@ -134,4 +187,4 @@ puts $plot "plot [join $series {, }]"
 close $plot
 exec gnuplot [file join $work histogram.gp] 2>@1
 
-puts "cal-sweep: [file tail $output].csv, .rst and .png written ($run)"
+puts "cal-sweep: [file tail $output].csv, [file tail $output]_seeds.csv, .rst and .png written ($run)"

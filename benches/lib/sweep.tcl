@@ -15,31 +15,115 @@ proc sweep::sigma {values} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
-# draws of one corner, each "draw,code,cycles,parked_mv,running_mv,..."; returns the largest
-# magnitude, spread and count over the limit of the parked and the running residual, and the
-# most cycles
-proc sweep::summary {lines limit} {
-    set parked {}
-    set running {}
-    set over_parked 0
-    set over_running 0
-    set slowest 0
+# draws of one corner as csv lines under HEADER; returns the largest magnitude, spread and count
+# over the limit of the parked residual, the running one before its search and the running one
+# after it, and the most cycles of each search
+proc sweep::summary {header lines limit} {
+    set columns [split $header ,]
+    set states {parked before running}
+    foreach name {parked_mv before_mv running_mv parked_cycles running_cycles} {
+        set column($name) [lsearch -exact $columns $name]
+        if {$column($name) < 0} {error "sweep: no column $name in '$header'"}
+    }
+    foreach state $states {
+        set values($state) {}
+        set over($state) 0
+    }
+    set slowest(parked) 0
+    set slowest(running) 0
     foreach line $lines {
         set fields [split $line ,]
-        if {[llength $fields] < 5} {error "sweep: short line '$line'"}
-        lassign $fields draw code cycles parked_mv running_mv
-        foreach value [list $cycles $parked_mv $running_mv] {
+        if {[llength $fields] != [llength $columns]} {error "sweep: short line '$line'"}
+        foreach name [array names column] {
+            set value [lindex $fields $column($name)]
             if {![string is double -strict $value]} {error "sweep: '$value' in '$line' is not a number"}
         }
-        lappend parked $parked_mv
-        lappend running $running_mv
-        if {abs($parked_mv) > $limit} {incr over_parked}
-        if {abs($running_mv) > $limit} {incr over_running}
-        if {$cycles > $slowest} {set slowest $cycles}
+        foreach state $states {
+            set value [lindex $fields $column(${state}_mv)]
+            lappend values($state) $value
+            if {abs($value) > $limit} {incr over($state)}
+        }
+        foreach search {parked running} {
+            set cycles [lindex $fields $column(${search}_cycles)]
+            if {$cycles > $slowest($search)} {set slowest($search) $cycles}
+        }
     }
-    return [dict create \
-        parked_max [tcl::mathfunc::max {*}[lmap value $parked {expr {abs($value)}}]] \
-        parked_sigma [sigma $parked] parked_over $over_parked \
-        running_max [tcl::mathfunc::max {*}[lmap value $running {expr {abs($value)}}]] \
-        running_sigma [sigma $running] running_over $over_running cycles $slowest]
+    set result [dict create]
+    foreach state $states {
+        dict set result ${state}_max [tcl::mathfunc::max {*}[lmap value $values($state) {expr {abs($value)}}]]
+        dict set result ${state}_sigma [sigma $values($state)]
+        dict set result ${state}_over $over($state)
+    }
+    dict set result parked_cycles $slowest(parked)
+    dict set result running_cycles $slowest(running)
+    return $result
+}
+
+# figures of every sample run of one corner, each in DIR/CORNER_sample_SEED/LOG, as a dict from
+# seed to that run's figures (ngspice::figures), in seed order
+proc sweep::samples {dir corner log} {
+    set found [dict create]
+    foreach folder [glob -nocomplain -types d -directory $dir ${corner}_sample_*] {
+        set seed [string range [file tail $folder] [string length ${corner}_sample_] end]
+        if {![string is digit -strict $seed]} {error "sweep: '$folder' is not a sample of $corner"}
+        set path [file join $folder $log]
+        if {![file exists $path]} {error "sweep: no $path"}
+        set handle [open $path]
+        dict set found [scan $seed %d] [ngspice::figures [read $handle]]
+        close $handle
+    }
+    if {[dict size $found] == 0} {error "sweep: no samples of $corner in $dir"}
+    set sorted [dict create]
+    foreach seed [lsort -integer [dict keys $found]] {
+        dict set sorted $seed [dict get $found $seed]
+    }
+    return $sorted
+}
+
+# one figure of every sample, as a dict from seed to value; a sample without it fails
+proc sweep::each {samples name} {
+    set values [dict create]
+    dict for {seed figures} $samples {
+        if {![dict exists $figures $name]} {error "sweep: no $name in sample $seed"}
+        dict set values $seed [dict get $figures $name]
+    }
+    return $values
+}
+
+# the offset_running samples: lo_shift_mv from every seed, residual_mv from exactly WHOLE of them
+# (those that ran the whole sequence)
+proc sweep::running {samples whole} {
+    set shifts [each $samples lo_shift_mv]
+    set residuals [dict create]
+    dict for {seed figures} $samples {
+        if {[dict exists $figures residual_mv]} {
+            dict set residuals $seed [dict get $figures residual_mv]
+        }
+    }
+    if {[dict size $residuals] != $whole} {
+        error "sweep: residual_mv in [dict size $residuals] samples, not $whole"
+    }
+    return [dict create lo_shift $shifts residual $residuals]
+}
+
+# LO-induced output offset of each seed in mV: its output shift when the LO starts (mV) less the
+# OTA's input offset (V) times the noise gain running, 1 + 2 Rf / R_bb, less the noise gain
+# parked with the replica, 1 + 2 Rf / R_replica
+proc sweep::lo_offsets {shifts ota_offsets rf r_bb r_replica} {
+    foreach {name value} [list Rf $rf R_bb $r_bb R_replica $r_replica] {
+        if {![string is double -strict $value] || $value <= 0} {error "sweep: $name '$value' is not a resistance"}
+    }
+    if {[lsort -integer [dict keys $shifts]] ne [lsort -integer [dict keys $ota_offsets]]} {
+        error "sweep: seeds [dict keys $shifts] of the LO shifts against [dict keys $ota_offsets] of the OTA offsets"
+    }
+    set gain_change [expr {2.0 * $rf / $r_bb - 2.0 * $rf / $r_replica}]
+    set result [dict create]
+    dict for {seed shift} $shifts {
+        set ota [dict get $ota_offsets $seed]
+        foreach value [list $shift $ota] {
+            if {![string is double -strict $value]} {error "sweep: '$value' of seed $seed is not a number"}
+        }
+        dict set result $seed [expr {$shift - 1e3 * $ota * $gain_change}]
+    }
+    return $result
 }
