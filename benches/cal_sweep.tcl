@@ -14,7 +14,7 @@ if {$runs eq "" || $output eq ""} {error "usage: tclsh benches/cal_sweep.tcl RUN
 
 set corners {typ ss_wcs_hot}
 set draws 200
-set seed 2441
+set draw_seed 2441
 set samples 20
 set whole 5
 set limit_mv 12.0
@@ -54,21 +54,23 @@ foreach corner $corners {
         if {![dict exists $nominal $name]} {error "cal-sweep: no $name in the model bench's log at $corner"}
     }
     set ota [sweep::each $offsets vos_ota]
-    set sequence [sweep::running $running $whole]
+    if {[catch {sweep::running $running $whole} sequence]} {
+        error "cal-sweep: offset_running at $corner: $sequence"
+    }
     set lo_parts [sweep::lo_offsets [dict get $sequence lo_shift] $ota \
         [dict get $nominal rf] [dict get $nominal r_bb] [dict get $nominal r_replica]]
     set sigma_lo [sweep::sigma [dict values $lo_parts]]
     set mean_lo [expr {[tcl::mathop::+ {*}[dict values $lo_parts]] / double([dict size $lo_parts])}]
     dict set lo_spread $corner [list $sigma_lo $mean_lo]
-    dict for {seed part} $lo_parts {
-        set shift [dict get $sequence lo_shift $seed]
-        set residual [expr {[dict exists $sequence residual $seed] ? [dict get $sequence residual $seed] : ""}]
-        lappend seed_rows [format "%s,%d,%s,%.4f,%.4f,%.4f,%s" $corner $seed $shift \
-            [expr {1e3 * [dict get $ota $seed]}] [expr {$shift - $part}] $part $residual]
+    dict for {sample part} $lo_parts {
+        set shift [dict get $sequence lo_shift $sample]
+        set residual [expr {[dict exists $sequence residual $sample] ? [dict get $sequence residual $sample] : ""}]
+        lappend seed_rows [format "%s,%d,%s,%.4f,%.4f,%.4f,%s" $corner $sample $shift \
+            [expr {1e3 * [dict get $ota $sample]}] [expr {$shift - $part}] $part $residual]
     }
 
     set handle [open [file join $work sweep_parameters.svh] w]
-    puts $handle "localparam int SEED = $seed;"
+    puts $handle "localparam int SEED = $draw_seed;"
     puts $handle "localparam int DRAWS = $draws;"
     puts $handle "localparam string TABLE = \"[file join $work $corner.csv]\";"
     foreach name $spread {
@@ -148,31 +150,31 @@ dict for {corner figures} $summary {
         $corner [dict get $figures ota] [dict get $figures comp] [dict get $figures mid] $sigma_lo $mean_lo]
 }
 puts $handle ""
-puts $handle "Seed by seed, the output shift when the LO starts, the OTA offset's part of it (input offset"
-puts $handle "times the noise-gain change from parked with the replica to running), the LO-induced rest, and"
+puts $handle "Seed by seed, the output shift when the LO starts, the OTA's input offset, its part of the shift"
+puts $handle "(times the noise-gain change from parked with the replica to running), the LO-induced rest, and"
 puts $handle "the residual of the seeds that ran the whole sequence, in mV:"
 puts $handle ""
 set rule "==========  ====  ========  =============  ===============  ==========  ========"
 puts $handle $rule
-puts $handle "corner      seed  LO shift  OTA offset     noise-gain part  LO-induced  residual"
+puts $handle "corner      seed  LO shift  OTA input      noise-gain part  LO-induced  residual"
 puts $handle $rule
 foreach line $seed_rows {
-    lassign [split $line ,] corner seed shift ota gain_part part residual
-    puts $handle [format "%-10s  %4d  %8.2f  %13.3f  %15.2f  %10.2f  %8s" $corner $seed $shift $ota $gain_part $part \
-        [expr {$residual eq "" ? "" : [format %.2f $residual]}]]
+    lassign [split $line ,] corner sample shift ota gain_part part residual
+    if {$residual ne ""} {set residual [format %.2f $residual]}
+    puts $handle [format "%-10s  %4d  %8.2f  %13.3f  %15.2f  %10.2f  %8s" $corner $sample $shift $ota $gain_part $part $residual]
 }
 puts $handle $rule
 close $handle
 
 # histogram of the residuals, 0.5 mV bins
 set plot [open [file join $work histogram.gp] w]
-puts $plot "set terminal pngcairo size 640,400 font 'sans,9'"
+puts $plot "set terminal pngcairo size 640,480 font 'sans,9'"
 puts $plot "set output '$output.png'"
 puts $plot "set datafile separator ','"
 puts $plot "set xlabel 'residual offset (mV)'"
 puts $plot "set ylabel 'draws in 0.5 mV'"
 puts $plot "set style fill transparent solid 0.45 noborder"
-puts $plot "set key top left noenhanced"
+puts $plot "set key below maxrows 3 noenhanced"
 puts $plot "bin(x) = 0.5 * floor(x / 0.5) + 0.25"
 set series {}
 set columns [split "corner,$header" ,]
