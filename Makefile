@@ -94,7 +94,8 @@ SWEEP_CORNERS := typ,ss_wcs_hot
 cal-sweep: all
 	signoff sim $(SWEEP) model --corner $(SWEEP_CORNERS) --out build/cal_sweep/model
 	signoff sim $(SWEEP) offsets --corner $(SWEEP_CORNERS) --samples 20 --out build/cal_sweep/offsets
-	signoff sim $(SWEEP) offset_running --corner $(SWEEP_CORNERS) --samples 20 --out build/cal_sweep/running
+	signoff sim $(SWEEP) lo_shift --corner $(SWEEP_CORNERS) --samples 20 --out build/cal_sweep/lo_shift
+	signoff sim $(SWEEP) offset_running --corner $(SWEEP_CORNERS) --samples 5 --out build/cal_sweep/running
 	tclsh benches/cal_sweep.tcl build/cal_sweep doc/cal_sweep
 
 # doc/datasheet.rst and its plots from the receiver's last signoff run, which is run first where

@@ -1,7 +1,8 @@
 # make cal-sweep: mismatch draws through the model at each corner of the sweep configuration.
 # Nominal parameters come from the model bench, the spread of each mismatch-driven parameter
 # from the offsets bench's fixed-seed samples, and the spread of the LO-induced offset from the
-# offset_running samples on the same seeds. Writes the tables, summary and histogram.
+# lo_shift samples (offset_running's short run) less the part of the OTA offset. Writes the tables,
+# summary and histogram.
 #   tclsh benches/cal_sweep.tcl RUNS OUTPUT
 
 package require Tcl 8.6
@@ -38,10 +39,11 @@ set lo_spread {}
 foreach corner $corners {
     set nominal [read_log [file join $runs model spec model $corner command.log]]
     set offsets [sweep::samples [file join $runs offsets spec offsets] $corner command.log]
-    set running [sweep::samples [file join $runs running spec offset_running] $corner run.log]
-    foreach {name found} [list offsets $offsets offset_running $running] {
-        if {[dict size $found] != $samples} {
-            error "cal-sweep: [dict size $found] $name samples at $corner, not $samples"
+    set shifted [sweep::samples [file join $runs lo_shift spec lo_shift] $corner command.log]
+    set running [sweep::samples [file join $runs running spec offset_running] $corner command.log]
+    foreach {name found count} [list offsets $offsets $samples lo_shift $shifted $samples offset_running $running $whole] {
+        if {[dict size $found] != $count} {
+            error "cal-sweep: [dict size $found] $name samples at $corner, not $count"
         }
     }
     set values [dict create]
@@ -49,24 +51,30 @@ foreach corner $corners {
         dict set values $name [dict values [sweep::each $offsets $name]]
     }
 
-    # LO-induced part of each seed's shift, less what the model's noise-gain change gives
+    # LO-induced spread: the LO shift's, less what the model's noise-gain change gives
     foreach name {rf r_bb r_replica} {
         if {![dict exists $nominal $name]} {error "cal-sweep: no $name in the model bench's log at $corner"}
     }
-    set ota [sweep::each $offsets vos_ota]
+    set shifts [sweep::each $shifted lo_shift_mv]
     if {[catch {sweep::running $running $whole} sequence]} {
         error "cal-sweep: offset_running at $corner: $sequence"
     }
-    set lo_parts [sweep::lo_offsets [dict get $sequence lo_shift] $ota \
+    set lo [sweep::lo_sigma [dict values $shifts] [sweep::sigma [dict get $values vos_ota]] \
         [dict get $nominal rf] [dict get $nominal r_bb] [dict get $nominal r_replica]]
-    set sigma_lo [sweep::sigma [dict values $lo_parts]]
-    set mean_lo [expr {[tcl::mathop::+ {*}[dict values $lo_parts]] / double([dict size $lo_parts])}]
-    dict set lo_spread $corner [list $sigma_lo $mean_lo]
-    dict for {sample part} $lo_parts {
-        set shift [dict get $sequence lo_shift $sample]
-        set residual [expr {[dict exists $sequence residual $sample] ? [dict get $sequence residual $sample] : ""}]
-        lappend seed_rows [format "%s,%d,%s,%.4f,%.4f,%.4f,%s" $corner $sample $shift \
-            [expr {1e3 * [dict get $ota $sample]}] [expr {$shift - $part}] $part $residual]
+    set sigma_lo [dict get $lo sigma_lo]
+    set mean_lo [expr {[tcl::mathop::+ {*}[dict values $shifts]] / double([dict size $shifts])}]
+    dict set lo_spread $corner [dict merge $lo [dict create mean $mean_lo]]
+    dict for {sample shift} $shifts {
+        set whole_shift ""
+        set residual ""
+        if {[dict exists $sequence residual $sample]} {
+            set whole_shift [dict get $sequence lo_shift $sample]
+            set residual [dict get $sequence residual $sample]
+        }
+        lappend seed_rows [format "%s,%d,%s,%s,%s" $corner $sample $shift $whole_shift $residual]
+    }
+    foreach sample [dict keys [dict get $sequence residual]] {
+        if {![dict exists $shifts $sample]} {error "cal-sweep: whole run of seed $sample has no lo_shift run"}
     }
 
     set handle [open [file join $work sweep_parameters.svh] w]
@@ -119,7 +127,7 @@ close $handle
 
 set handle [open ${output}_seeds.csv w]
 puts $handle "# written by benches/cal_sweep.tcl ($run)"
-puts $handle "corner,seed,lo_shift_mv,ota_offset_mv,noise_gain_part_mv,lo_offset_mv,residual_mv"
+puts $handle "corner,seed,lo_shift_mv,whole_run_lo_shift_mv,residual_mv"
 puts $handle [join $seed_rows \n]
 close $handle
 
@@ -142,26 +150,30 @@ puts $handle $rule
 puts $handle ""
 puts $handle "The limit is the specification's [format %g $limit_mv] mV. Cycles are the most from cal_en to cal_done of each search."
 puts $handle ""
-puts $handle "Spread drawn from $samples fixed-seed samples of the offsets bench and of offset_running, one sigma in mV:"
+puts $handle "Spread drawn from $samples fixed-seed samples of the offsets bench, and of offset_running's short run for the"
+puts $handle "LO-induced offset, one sigma in mV:"
 puts $handle ""
 dict for {corner figures} $summary {
-    lassign [dict get $lo_spread $corner] sigma_lo mean_lo
-    puts $handle [format "- %s: OTA offset %.3f, comparator offset %.3f, mid-code output %.3f, LO-induced offset %.3f (mean %.3f, not drawn)" \
-        $corner [dict get $figures ota] [dict get $figures comp] [dict get $figures mid] $sigma_lo $mean_lo]
+    set lo [dict get $lo_spread $corner]
+    puts $handle [format "- %s: OTA offset %.3f, comparator offset %.3f, mid-code output %.3f, LO-induced offset %.3f (the LO shift's %.3f less the noise-gain part's %.3f in variance, mean shift %.3f, not drawn)" \
+        $corner [dict get $figures ota] [dict get $figures comp] [dict get $figures mid] \
+        [dict get $lo sigma_lo] [dict get $lo shift_sigma] [dict get $lo gain_part_sigma] [dict get $lo mean]]
 }
 puts $handle ""
-puts $handle "Seed by seed, the output shift when the LO starts, the OTA's input offset, its part of the shift"
-puts $handle "(times the noise-gain change from parked with the replica to running), the LO-induced rest, and"
-puts $handle "the residual of the seeds that ran the whole sequence, in mV:"
+puts $handle "Seed by seed on transistors, the output shift when the LO starts from the short run, and for the"
+puts $handle "seeds that ran the whole sequence its own shift and the residual read with the LO running and the"
+puts $handle "LNA on, in mV:"
 puts $handle ""
-set rule "==========  ====  ========  =============  ===============  ==========  ========"
+set rule "==========  ====  ========  ===================  ========"
 puts $handle $rule
-puts $handle "corner      seed  LO shift  OTA input      noise-gain part  LO-induced  residual"
+puts $handle "corner      seed  LO shift  whole run, LO shift  residual"
 puts $handle $rule
 foreach line $seed_rows {
-    lassign [split $line ,] corner sample shift ota gain_part part residual
-    if {$residual ne ""} {set residual [format %.2f $residual]}
-    puts $handle [format "%-10s  %4d  %8.2f  %13.3f  %15.2f  %10.2f  %8s" $corner $sample $shift $ota $gain_part $part $residual]
+    lassign [split $line ,] corner sample shift whole_shift residual
+    foreach name {whole_shift residual} {
+        if {[set $name] ne ""} {set $name [format %.2f [set $name]]}
+    }
+    puts $handle [format "%-10s  %4d  %8.2f  %19s  %8s" $corner $sample $shift $whole_shift $residual]
 }
 puts $handle $rule
 close $handle

@@ -78,29 +78,27 @@ test sweep-14 {a corner without samples fails} -body {
     sweep::samples [file join $cases good] ss run.log
 } -returnCodes error -match glob -result "*no samples of ss*"
 
-# Rf 1 kohm, R_bb 250 ohm, R_replica 500 ohm: noise gain 9 running against 5 with the replica
-set ota [sweep::each [sweep::samples [file join $cases offsets] typ command.log] vos_ota]
+# Rf 1 kohm, R_bb 250 ohm, R_replica 500 ohm: noise gain 9 running against 5 with the replica, so a
+# 1 mV OTA offset sigma gives 4 mV of the spread, and sqrt(100 / 3 - 16) mV is left
+test sweep-15 {LO-induced spread, known answer} -body {
+    set found [sweep::lo_sigma {-5 5 -5 5} 1e-3 1000 250 500]
+    lmap name {sigma_lo shift_sigma gain_part_sigma} {format %.4f [dict get $found $name]}
+} -result {4.1633 5.7735 4.0000}
 
-test sweep-15 {LO-induced offset, known answer} -body {
-    set shifts [dict get [sweep::running [sweep::samples [file join $cases good] typ run.log] 2] lo_shift]
-    set parts [sweep::lo_offsets $shifts $ota 1000 250 500]
-    list [lmap {seed value} $parts {format %.3f $value}] [format %.4f [sweep::sigma [dict values $parts]]]
-} -result {{-8.100 4.500 0.250 -6.000} 5.7754}
+test sweep-16 {R_bb and the replica exchanged give the same noise-gain part} -body {
+    format %.4f [dict get [sweep::lo_sigma {-5 5 -5 5} 1e-3 1000 500 250] gain_part_sigma]
+} -result 4.0000
 
-test sweep-16 {R_bb and the replica exchanged give another answer} -body {
-    format %.3f [dict get [sweep::lo_offsets {1 -6.1} {1 0.5e-3} 1000 500 250] 1]
-} -result -4.100
+test sweep-17 {a noise-gain part above the shift's spread leaves no LO-induced spread} -body {
+    format %.4f [dict get [sweep::lo_sigma {-1 1} 1e-3 1000 250 500] sigma_lo]
+} -result 0.0000
 
-test sweep-17 {seeds that do not pair fail} -body {
-    sweep::lo_offsets {1 -6.1 2 3.5} {1 0.5e-3 3 0} 1000 250 500
-} -returnCodes error -match glob -result "*seeds*"
-
-test sweep-18 {a garbled OTA offset fails} -body {
-    sweep::lo_offsets {1 -6.1} {1 abc} 1000 250 500
+test sweep-18 {a garbled LO shift fails} -body {
+    sweep::lo_sigma {-6.1 abc} 1e-3 1000 250 500
 } -returnCodes error -match glob -result "*not a number*"
 
 test sweep-19 {a missing resistance fails} -body {
-    sweep::lo_offsets {1 -6.1} {1 0.5e-3} 1000 {} 500
+    sweep::lo_sigma {-6.1 3.5} 1e-3 1000 {} 500
 } -returnCodes error -match glob -result "*R_bb*not a resistance*"
 
 test sweep-20 {an OTA offset missing from a sample fails} -body {

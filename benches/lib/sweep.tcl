@@ -106,24 +106,23 @@ proc sweep::running {samples whole} {
     return [dict create lo_shift $shifts residual $residuals]
 }
 
-# LO-induced output offset of each seed in mV: its output shift when the LO starts (mV) less the
-# OTA's input offset (V) times the noise gain running, 1 + 2 Rf / R_bb, less the noise gain
-# parked with the replica, 1 + 2 Rf / R_replica
-proc sweep::lo_offsets {shifts ota_offsets rf r_bb r_replica} {
+# spread of the LO-induced output offset in mV: the spread of the output shift when the LO starts
+# (mV, one per seed) less, in variance, what the OTA offset spread (V, one sigma) gives through the
+# noise-gain change from parked with the replica, 1 + 2 Rf / R_replica, to running, 1 + 2 Rf / R_bb.
+# The shift and the OTA offset come from different decks, whose mismatch draws differ seed by seed,
+# so only their spreads are compared. Returns sigma_lo, shift_sigma and gain_part_sigma, with
+# sigma_lo 0 where the noise-gain part alone covers the spread.
+proc sweep::lo_sigma {shifts ota_sigma rf r_bb r_replica} {
     foreach {name value} [list Rf $rf R_bb $r_bb R_replica $r_replica] {
         if {![string is double -strict $value] || $value <= 0} {error "sweep: $name '$value' is not a resistance"}
     }
-    if {[lsort -integer [dict keys $shifts]] ne [lsort -integer [dict keys $ota_offsets]]} {
-        error "sweep: seeds [dict keys $shifts] of the LO shifts against [dict keys $ota_offsets] of the OTA offsets"
+    if {![string is double -strict $ota_sigma] || $ota_sigma < 0} {error "sweep: OTA offset sigma '$ota_sigma' is not a spread"}
+    foreach value $shifts {
+        if {![string is double -strict $value]} {error "sweep: LO shift '$value' is not a number"}
     }
-    set gain_change [expr {2.0 * $rf / $r_bb - 2.0 * $rf / $r_replica}]
-    set result [dict create]
-    dict for {seed shift} $shifts {
-        set ota [dict get $ota_offsets $seed]
-        foreach value [list $shift $ota] {
-            if {![string is double -strict $value]} {error "sweep: '$value' of seed $seed is not a number"}
-        }
-        dict set result $seed [expr {$shift - 1e3 * $ota * $gain_change}]
-    }
-    return $result
+    set shift_sigma [sigma $shifts]
+    set gain_part [expr {1e3 * $ota_sigma * abs(2.0 * $rf / $r_bb - 2.0 * $rf / $r_replica)}]
+    set rest [expr {$shift_sigma * $shift_sigma - $gain_part * $gain_part}]
+    return [dict create sigma_lo [expr {$rest > 0 ? sqrt($rest) : 0.0}] \
+        shift_sigma $shift_sigma gain_part_sigma $gain_part]
 }

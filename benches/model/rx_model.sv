@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// The rx bench's timeline on the model: calibration with the LO parked from 0.4 us, then the LO
-// starts at 4 us with a 2.441 GHz tone, read over 4.5 us to 5.5 us at 1 MHz.
+// The rx bench's timeline on the model: the parked search from 0.4 us, the LO from 4 us, the
+// running search from 4.5 us with the LNA muted, then the LNA and a 2.441 GHz tone from 7.7 us,
+// read over 8.2 us to 9.2 us at 1 MHz.
 module rx_model;
 
     localparam real AMPLITUDE = 1e-3;
@@ -34,22 +35,29 @@ module rx_model;
 
     initial #10 forever #25 clk = ~clk;
 
-    always #1 rf_in = lo_run ? AMPLITUDE * $cos(2.0 * PI * BASEBAND * ($realtime - 4000.0) * 1e-9) : 0.0;
+    always #1 rf_in = lna_on ? AMPLITUDE * $cos(2.0 * PI * BASEBAND * ($realtime - 7700.0) * 1e-9) : 0.0;
 
     real sum_cos = 0.0, sum_sin = 0.0, sum_dc = 0.0;
     integer samples = 0;
     real done_time = -1.0;
     real parked_v;
 
-    always @(posedge cal_done) if (done_time < 0) done_time = $realtime;
+    real running_done = -1.0;
+    always @(posedge cal_done)
+        if (done_time < 0)
+            done_time = $realtime;
+        else if (running_done < 0)
+            running_done = $realtime;
 
     initial begin
         #100 rst_n = 1'b1;
         #300 cal_en = 1'b1;
-        #3500 parked_v = bbp - bbn;
+        #3400 cal_en = 1'b0;
+        #100 parked_v = bbp - bbn;
         #100 lo_run = 1'b1;
         lo_on = 1'b1;
-        lna_on = 1'b1;
+        #500 cal_en = 1'b1;
+        #3200 lna_on = 1'b1;
         #500;
         repeat (1000) begin
             #1;
@@ -59,7 +67,11 @@ module rx_model;
             samples += 1;
         end
         if (done_time < 0 || done_time > 4000.0) begin
-            $display("error: calibration not done before the LO started");
+            $display("error: the parked search was not done before the LO started");
+            $fatal(1);
+        end
+        if (running_done < 0 || running_done > 7700.0) begin
+            $display("error: the running search was not done before lna_on rose");
             $fatal(1);
         end
         $display("model_gain_db = %.6g", 20.0 * $log10(2.0 * $sqrt(sum_cos ** 2 + sum_sin ** 2) / samples / AMPLITUDE));
