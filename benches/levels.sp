@@ -137,7 +137,15 @@ if converged = 1
   let lift[1] = $cm_in_31 - $cm_out_31
   let lift[2] = $cm_in_32 - $cm_out_32
   let lift[3] = $cm_in_63 - $cm_out_63
-  let cm_lift_mv = 1000 * vecmax(lift)
+
+  * signed lift of largest magnitude: the row bounds it on both sides
+  let lift_top = vecmax(lift)
+  let lift_bottom = vecmin(lift)
+  let cm_lift_mv = 1000 * lift_top
+  if abs(lift_bottom) > abs(lift_top)
+    let cm_lift_mv = 1000 * lift_bottom
+  end
+
   let ron = vector(4)
   let ron[0] = $ron_0
   let ron[1] = $ron_31
@@ -154,6 +162,14 @@ if converged = 1
   echo "cm_in_mv_m1 = $&cm_in_mv_m1"
   echo "cm_in_mv_0 = $&cm_in_mv_0"
   echo "cm_in_mv_p31 = $&cm_in_mv_p31"
+  let cm_lift_mv_m32 = 1000 * lift[0]
+  let cm_lift_mv_m1 = 1000 * lift[1]
+  let cm_lift_mv_0 = 1000 * lift[2]
+  let cm_lift_mv_p31 = 1000 * lift[3]
+  echo "cm_lift_mv_m32 = $&cm_lift_mv_m32"
+  echo "cm_lift_mv_m1 = $&cm_lift_mv_m1"
+  echo "cm_lift_mv_0 = $&cm_lift_mv_0"
+  echo "cm_lift_mv_p31 = $&cm_lift_mv_p31"
   echo "cm_lift_mv = $&cm_lift_mv"
   echo "ron_max_ohm = $&ron_max_ohm"
   echo "vov_min_mv = $&vov_min_mv"
