@@ -44,11 +44,22 @@ iheld vdd_held iref_held 10u
 xheld vdd_held iref_held startup_chain
 .ic v(xheld.inp)={vdd} v(xheld.inn)={vdd} v(xheld.outp)={vdd} v(xheld.outn)={vdd}
 
+* full supply, the halves held apart through the operating point (x1p, inp and outn at vdd,
+* x1n, inn and outp at vss): the symmetric starts above cannot choose a differential state,
+* so this one leans the TIA into the state its cross-coupled first-stage loads favour
+vsplit vdd_split 0 {vdd}
+isplit vdd_split iref_split 10u
+xsplit vdd_split iref_split startup_chain
+.ic v(xsplit.inp)={vdd} v(xsplit.outn)={vdd} v(xsplit.xtia.x1p)={vdd}
+.ic v(xsplit.inn)=0 v(xsplit.outp)=0 v(xsplit.xtia.x1n)=0
+
 .control
 save v(iref_ramp) v(xramp.tia_bias) v(xramp.outp) v(xramp.outn) v(iref_high) v(xhigh.tia_bias) v(xhigh.outp) v(xhigh.outn)
 save v(iref_held) v(xheld.tia_bias) v(xheld.outp) v(xheld.outn) v(xheld.xtia.x1p)
-save v(xramp.xfront.gate) v(xhigh.xfront.gate) v(xheld.xfront.gate)
+save v(iref_split) v(xsplit.tia_bias) v(xsplit.outp) v(xsplit.outn)
+save v(xramp.xfront.gate) v(xhigh.xfront.gate) v(xheld.xfront.gate) v(xsplit.xfront.gate)
 tran 5n 11u
+rusage accept rejected trantime
 linearize
 let last = length(time) - 1
 
@@ -56,11 +67,19 @@ let last = length(time) - 1
 let origin_ramp = 1
 let origin_high = 0
 let origin_held = 0
+let origin_split = 0
 let first_held = v(xheld.xtia.x1p)[0]
 echo x1p_held_start_v = $&first_held
-foreach start ramp high held
+
+* Settled once the output common mode, the differential output, the reference and both bias
+* nodes stay within 20 mV of their final values. A differential output left beyond the DAC's
+* reach (93 mV, code +31) is a TIA that did not come out of a latched state.
+foreach start ramp high held split
   let cm = (v(x{$start}.outp) + v(x{$start}.outn)) / 2
+  let diff = v(x{$start}.outp) - v(x{$start}.outn)
   let off = abs(cm - cm[last])
+  let swing = abs(diff - diff[last])
+  let off = off * (off ge swing) + swing * (off lt swing)
   let bias = abs(v(iref_$start) - v(iref_$start)[last])
   let off = off * (off ge bias) + bias * (off lt bias)
   let pin = abs(v(x{$start}.tia_bias) - v(x{$start}.tia_bias)[last])
@@ -87,7 +106,14 @@ foreach start ramp high held
     echo the $start start ends with its output common mode at $&final V
     let settle = 99
   end
+  let apart = diff[last]
+  if abs(apart) > 0.093
+    echo the $start start ends with its outputs $&apart V apart
+    let settle = 99
+  end
+  let apart_mv = 1000 * apart
   echo cm_{$start}_v = $&final
+  echo diff_{$start}_mv = $&apart_mv
   echo settle_{$start}_us = $&settle
   let settle_$start = settle
 end
@@ -98,6 +124,9 @@ if settle_high > settle
 end
 if settle_held > settle
   let settle = settle_held
+end
+if settle_split > settle
+  let settle = settle_split
 end
 echo settle_us = $&settle
 .endc
