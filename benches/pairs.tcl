@@ -5,8 +5,9 @@ source [file join $root benches lib pairs.tcl]
 
 set folder [expr {$argc ? [lindex $argv 0] : [file join $root build merged]}]
 
-# Each pair is written with the halves that face each other in the mirrored layout in the same
-# order. The DAC's bit lines and their complements are logic levels, not a pair.
+# Neighbours are compared through the other pairs of the cell, so that xp beside op is set
+# against xn beside on. The DAC's bit lines and their complements are logic levels, not pairs,
+# and the joints inside the TIA's resistors have no names to pair.
 set cells {
     kasrx_comparator {
         {inp inn} {xp xn} {op on} {sn rn} {na nb} {out outb}

@@ -77,10 +77,12 @@ proc track {net y x} {
 # Two nets a and b of a mirrored pair that both cross the axis exchange their tracks there:
 # a runs at ya left of the axis and at yb right of it, b the other way round, so that the
 # pair is its own mirror image but for the crossing, which is drawn in metal3 and metal4.
+# b crosses farther out, and its tracks run on to where a's end, so that both halves carry
+# the same length of metal2 beside the same neighbours.
 proc paired {a b ya yb} {
-    global side
-    dict set side [list $a $ya] $yb
-    dict set side [list $b $yb] $ya
+    global exchanged
+    dict set exchanged [list $a $ya] $yb
+    dict set exchanged [list $b $yb] $ya
     set away [expr {$yb > $ya ? 0.3 : -0.3}]
     foreach net [list $a $b] from [list $ya $yb] to [list $yb $ya] x {0.6 1.4} \
             turn [list [expr {$ya - $away}] [expr {$yb + $away}]] {
@@ -94,12 +96,14 @@ proc paired {a b ya yb} {
         track $net $from -$x
         track $net $to $x
     }
+    track $b $yb -0.6
+    track $b $ya 0.6
 }
 
 # the track that a connection at x reaches
 proc level {net y x} {
-    global side
-    if {$x > 0 && [dict exists $side [list $net $y]]} { return [dict get $side [list $net $y]] }
+    global exchanged
+    if {$x > 0 && [dict exists $exchanged [list $net $y]]} { return [dict get $exchanged [list $net $y]] }
     return $y
 }
 
@@ -182,52 +186,56 @@ proc pin {net layer x y} {
 }
 
 proc start {cell} {
-    global dev tracks side
+    global dev tracks exchanged
     set dev [dict create]
     set tracks [dict create]
-    set side [dict create]
+    set exchanged [dict create]
     load $cell -silent
 }
 
 # comparator
 start kasrx_comparator
 
-# rows by diffusion top, tracks from the bottom up
+# Rows by diffusion top, tracks from the bottom up. The latch core's tracks end at x = 19.8 and
+# the sr latch's begin at 21.4, so nets in one brace share a level. Beside the sr latch the
+# halves of each pair have their neighbours in mirror order, and vdd shields (shield_low,
+# shield_high, vdd_low, vdd_mid) keep clkb and clk off them.
 set ptap_y 0.0
 set cd [expr {$ptap_y + 1.6}]
-foreach nets {{sn rn} {xp xn} {op on} out outb na nb clkb} {
+foreach nets {{sn rn clkb} {xp xn shield_low} {op on na nb} out outb shield_high} {
     foreach net $nets { set y_cd($net) $cd }
     set cd [expr {$cd + 0.6}]
 }
 set row_c [expr {$cd + 2.2}]
 set bc [expr {$row_c + 0.9}]
-foreach net {clkb clk out outb sn op on rn} {
-    set y_bcg($net) $bc
+foreach nets {clkb {clk shield_low} rn outb {out op} {sn on} shield_high} {
+    foreach net $nets { set y_bcg($net) $bc }
     set bc [expr {$bc + 0.6}]
 }
 set bc [expr {$bc + 0.6}]
-foreach nets {clkb outb out vdd_low {sn rn} {xp xn} {op on} vdd} {
+foreach nets {clkb vdd_low outb out vdd_mid {sn rn} {xp xn} {op on} vdd} {
     foreach net $nets { set y_bcs($net) $bc }
     set bc [expr {$bc + 0.6}]
 }
 set row_b [expr {$bc + 1.8}]
 set ab [expr {$row_b + 0.9}]
-foreach net {clk outb out sn op on rn} {
-    set y_abg($net) $ab
+foreach nets {{clk shield_low} rn outb {out op} {sn on}} {
+    foreach net $nets { set y_abg($net) $ab }
     set ab [expr {$ab + 0.6}]
 }
 set ab [expr {$ab + 0.6}]
-foreach net {vdd_low xp tail xn vdd} {
+foreach net {tail vdd_low xp xn vdd} {
     set y_abs($net) $ab
     set ab [expr {$ab + 0.6}]
 }
 set row_a [expr {$ab + 4.0}]
+# supply tracks between the inputs, the latch outputs and the clock above the input pair
 set top [expr {$row_a + 0.9}]
-foreach net {inn inp clkb sn rn} {
+foreach net {shield_low inp inn shield_inputs sn rn shield_clock clkb} {
     set y_top($net) $top
     set top [expr {$top + 0.6}]
 }
-set ntap_y [expr {$top + 0.3}]
+set ntap_y $top
 
 # op, on, xp and xn have a net of their own on each side of the axis except in these three
 # channels, where the pair crosses
@@ -299,9 +307,11 @@ gate MB4 out $y_bcg(out)
 # sources and drains
 drop MT even tail $y_abs(tail)
 drop MT odd vdd $y_abs(vdd)
-foreach name {M1a M1b} { drop $name even xn $y_abs(xn) }
-foreach name {M2a M2b} { drop $name even xp $y_abs(xp) }
-foreach name {M1a M1b M2a M2b} { drop $name odd tail $y_abs(tail) }
+
+# sources on the outer stripes, so that no drain stripe lies beside the tail device
+foreach name {M1a M1b} { drop $name odd xn $y_abs(xn) }
+foreach name {M2a M2b} { drop $name odd xp $y_abs(xp) }
+foreach name {M1a M1b M2a M2b} { drop $name even tail $y_abs(tail) }
 foreach name {MDa MDb} {
     drop $name even vdd $y_abs(vdd)
     drop $name odd vdd $y_abs(vdd)
@@ -351,8 +361,7 @@ riser xn 18.2 $y_abs(xn) $y_bcs(xn) $y_cd(xn)
 # the input pair drains reach both risers, so that xp and xn carry the same wire
 track xp [level xp $y_abs(xp) 18.2] 18.2
 track xn [level xn $y_abs(xn) -18.2] -18.2
-# the clock lines reach as far left as right over the core, so that op and on see the same clkb
-track clkb $y_top(clkb) -21.4
+# the clock line reaches as far left as right over the latch, so that op and on see the same clkb
 track clkb $y_bcg(clkb) -21.4
 riser op -19.0 $y_abg(op) $y_bcs(op) $y_bcg(op) $y_cd(op)
 riser on 19.0 $y_abg(on) $y_bcs(on) $y_bcg(on) $y_cd(on)
@@ -367,19 +376,37 @@ track rn $y_top(rn) -19.8
 riser clk 21.4 $y_abg(clk) $y_bcg(clk)
 riser out 31.0 $y_abg(out) $y_bcs(out) $y_bcg(out) $y_cd(out)
 riser outb 31.8 $y_abg(outb) $y_bcs(outb) $y_bcg(outb) $y_cd(outb)
-riser clkb 32.6 $y_top(clkb) $y_bcs(clkb) $y_bcg(clkb) $y_cd(clkb)
+riser clkb 35.8 $y_top(clkb) $y_bcs(clkb) $y_bcg(clkb) $y_cd(clkb)
+
+# the inputs run over the same span, and the shields over all that the clock passes
+foreach x {-11.46 11.46} { track inn $y_top(inn) $x }
+set shields [list $y_bcs(vdd_low) $y_bcs(vdd_mid) $y_bcs(vdd) \
+    $y_top(shield_low) $y_top(shield_inputs) $y_top(shield_clock)]
 foreach x {-20.6 20.6} {
-    riser vdd $x $y_abs(vdd_low) $y_abs(vdd) $y_bcs(vdd_low) $y_bcs(vdd)
-    vwire m3 $x $y_bcs(vdd) [expr {$ntap_y + 0.5}]
+    riser vdd $x $y_abs(vdd_low) $y_abs(vdd) {*}$shields
     via $x [expr {$ntap_y + 0.5}] 1 3
+    vwire m3 $x $y_top(shield_clock) [expr {$ntap_y + 0.5}]
+}
+set latch_shields [list $y_cd(shield_low) $y_cd(shield_high) $y_bcg(shield_low) $y_bcg(shield_high) \
+    $y_abg(shield_low)]
+foreach y $latch_shields { track vdd $y 23.8 }
+
+# The shield beside out has no via on the vdd track at the top of its channel, where the pad
+# would stand closer to MB2's source pad than the metal2 notch rule allows.
+foreach x {30.2 32.6 35.0} {
+    set ys [concat $latch_shields $shields]
+    if {$x < 31} { set ys [lsearch -all -inline -not -exact $ys $y_bcs(vdd)] }
+    riser vdd $x {*}$ys
+    via $x [expr {$ntap_y + 0.5}] 1 3
+    vwire m3 $x $y_top(shield_clock) [expr {$ntap_y + 0.5}]
 }
 
 draw_tracks
 
 # wells and ties
-rect nwell -22.5 [expr {$row_b - 2.6}] 35.5 [expr {$ntap_y + 1.4}]
-ntap -22 35 $ntap_y [expr {$ntap_y + 1.0}]
-ptap -22 35 [expr {$ptap_y - 0.5}] [expr {$ptap_y + 0.5}]
+rect nwell -22.5 [expr {$row_b - 2.6}] 36.7 [expr {$ntap_y + 1.4}]
+ntap -22 36.2 $ntap_y [expr {$ntap_y + 1.0}]
+ptap -22 36.2 [expr {$ptap_y - 0.5}] [expr {$ptap_y + 0.5}]
 
 pin vdd m1 0 [expr {$ntap_y + 0.15}]
 pin vss m1 0 [expr {$ptap_y - 0.35}]
@@ -390,7 +417,7 @@ pin out m2 30.5 $y_cd(out)
 
 # inner nets that benches probe
 foreach {net x y} [list op -15 $y_cd(op) on 15 $y_cd(on) xp -12 $y_cd(xp) xn 12 $y_cd(xn) \
-        tail -9.4 $y_abs(tail) outb 30.0 $y_cd(outb) clkb -15 $y_top(clkb) sn -15 $y_top(sn) rn 15 $y_top(rn)] {
+        tail -9.4 $y_abs(tail) outb 30.0 $y_cd(outb) clkb -15 $y_bcg(clkb) sn -15 $y_top(sn) rn 15 $y_top(rn)] {
     pin $net m2 $x $y
 }
 
@@ -517,7 +544,7 @@ foreach k {0 1 2 3 4 5 H} {
 }
 
 set y [expr {$top - 4.0 - 0.9}]
-foreach net {inp inn d0 d1 d2 d3 d4 d5 dz dh vss vbn b0b b1b b2b b3b b4b b5b halfb} {
+foreach net {shield inn inp vss d0 d1 d2 d3 d4 d5 dz dh vbn b0b b1b b2b b3b b4b b5b halfb} {
     set switch_out($net) $y
     set y [expr {$y - 0.6}]
 }
@@ -578,8 +605,13 @@ foreach k {0 1 2 3 4 5 H} {
     tie MIN$k odd $strip
 }
 set vbn_y [list $switch_out(vbn) $sink_gate(vbn) $sink_out(vbn)]
-set inp_y [list $switch_out(inp)]
-set inn_y [list $switch_out(inn)]
+# Each sink piece drains to the riser on its own side: inp and inn each have one riser on either
+# side, inp's inner on the left and inn's inner on the right, so that the two nets are mirror
+# images and their sink tracks never run beside each other.
+set outputs(inp,-1) [list $switch_out(inp)]
+set outputs(inp,1) [list $switch_out(inp)]
+set outputs(inn,-1) [list $switch_out(inn)]
+set outputs(inn,1) [list $switch_out(inn)]
 foreach row {1 2 3 4} first {MKP MKN MKP MKN} second {MKN MKP MKN MKP} {
     set gate_y [expr {$y - 1.6}]
     lappend vbn_y $gate_y
@@ -587,18 +619,16 @@ foreach row {1 2 3 4} first {MKP MKN MKP MKN} second {MKN MKP MKN MKP} {
     mos ${first}$row nmos 2 2 8 -10.3 $top
     mos ${second}$row nmos 2 2 8 10.3 $top
     set y [expr {$top - 2.0 - 0.9}]
-    set out_y(inp) $y
-    set out_y(inn) [expr {$y - 0.6}]
-    lappend inp_y $out_y(inp)
-    lappend inn_y $out_y(inn)
-    set y [expr {$y - 1.15}]
+    set out_y $y
+    set y [expr {$y - 1.75}]
     ptap $left $right [expr {$y - 1.0}] $y
     set strip [expr {$y - 0.5}]
-    foreach name [list ${first}$row ${second}$row] {
+    foreach name [list ${first}$row ${second}$row] side {-1 1} {
         set net [expr {[string index $name 2] eq "P" ? "inp" : "inn"}]
         gate $name vbn $gate_y
-        drop $name odd $net $out_y($net)
+        drop $name odd $net $out_y
         tie $name even $strip
+        lappend outputs($net,$side) $out_y
     }
     set y [expr {$y - 1.0}]
 }
@@ -615,10 +645,17 @@ foreach net $drains {
     set x [expr {$x - 0.8}]
 }
 riser ibias 26.0 {*}$ibias_y
-riser inp -21.4 {*}$inp_y
-riser inn 21.4 {*}$inn_y
+riser inp -21.4 {*}$outputs(inp,-1)
+riser inn -22.2 {*}$outputs(inn,-1)
+riser inn 21.4 {*}$outputs(inn,1)
+riser inp 22.2 {*}$outputs(inp,1)
 riser vbn 29.2 {*}$vbn_y
-riser vss 30.0 $switch_gate(vss) $switch_out(vss)
+riser vss 30.0 $switch_gate(vss) $switch_out(shield) $switch_out(vss)
+
+# substrate tracks on both sides of the outputs, so that each sees vss on one side and the other
+# output on the other
+track vss $switch_out(shield) -22.2
+track vss $switch_out(vss) -22.2
 vwire m3 30.0 $vss_y $switch_out(vss)
 via 30.0 $vss_y 1 3
 set x 30.8
@@ -923,6 +960,9 @@ drop M23 odd s4n $level(8,s4n)
 drop M22 even x1p $level(8,x1p)
 drop M22 odd s4p $level(8,s4p)
 drop M24 even vcn $level(8,vcn)
+
+# the diode's drain goes straight up to the gate track, so that no vcn track runs beside s4p alone
+riser vcn [lindex [dict get $dev M24 stripes] 0] $level(8,vcn) $level(7,vcn)
 tie M24 odd $strip_sub(8)
 set y [expr {$strip_sub(8) - 0.5 - 0.6}]
 set y [levels 8g $y {x1p x1n}]
@@ -964,7 +1004,12 @@ foreach name {M6 M8} { drop $name even outp $level(10,outp) }
 drop M10 even nb $level(10,nb)
 foreach name {M9 M7 M10 M6 M8} { tie $name odd $strip_sub(10) }
 set y [expr {$strip_sub(10) - 0.5 - 0.6}]
-set y [levels 10 $y {d1 d2 lo_off lo_on}]
+set y [levels 10 $y {{d1 d2} shield lo_off lo_on}]
+
+# a substrate track between d1 and d2 and the lo_off and lo_on tracks on the right, joined to the
+# tap strips' bar at x = 76
+foreach x {-89 76 89} { track vss $level(10,shield) $x }
+via 76 $level(10,shield) 1 2
 set row [expr {$y + 0.6 - 0.9}]
 
 # common-mode amplifier loads, replica switch and the lo_on inverter
@@ -975,13 +1020,17 @@ mos M17 nmos 2 0.5 1 8 $row 1
 mos M32 nmos 0.5 0.13 1 14 $row
 foreach {name net} {M15 d1 M16 d1 M17 d2 M30 lo_off M32 lo_on} { gate $name $net $level(10,$net) }
 set y [expr {$row - 5 - 0.9}]
-set y [levels 11 $y {pc d1 d2 rp rn lo_off}]
+set y [levels 11 $y {{pc lo_off} {d1 d2} rp rn}]
 set strip_sub(11) [strip ptap $y]
 drop M15 even pc $level(11,pc)
 drop M16 even d1 $level(11,d1)
 drop M17 even d2 $level(11,d2)
 drop M30 even rp $level(11,rp)
 drop M30 odd rn $level(11,rn)
+
+# rn steps up to rp's level past the switch, so that both run out to their risers at one level
+set x [expr {[lindex [dict get $dev M30 stripes] end] + 0.96}]
+riser rn $x $level(11,rn) $level(11,rp)
 drop M32 even lo_off $level(11,lo_off)
 foreach name {M15 M16 M17 M32} { tie $name odd $strip_sub(11) }
 
@@ -996,11 +1045,11 @@ foreach side {-1 1} output {outn outp} x1 {x1n x1p} in {inp inn} s4 {s4n s4p} r 
     riser $x1 [expr {$side * 85}] $level(0,$x1) $level(5,$x1) $level(6,$x1) $level(8,$x1) $level(8g,$x1) $level(9,$x1)
     riser $in [expr {$side * 86}] $level(0,$in) $level(4,$in) $level(5,$in)
     riser $s4 [expr {$side * 87}] $level(8,$s4) $level(9,$s4)
-    riser $r [expr {$side * 88}] $level(0,$r) $level(11,$r)
+    riser $r [expr {$side * 88}] $level(0,$r) $level(11,rp)
     riser $d [expr {$side * 89}] $level(7,$d) $level(10,$d) $level(11,$d)
 }
 tap tc 78 $strip_tc(6) $level(3,tc)
-riser vcn 79 $level(3,vcn) $level(7,vcn) $level(8,vcn)
+riser vcn 79 $level(3,vcn) $level(7,vcn)
 riser nb 80 $level(3,nb) $level(9,nb) $level(10,nb)
 riser lo_on 81 $level(3,lo_on) $level(10,lo_on)
 riser lo_off 82 $level(4,lo_off) $level(10,lo_off) $level(11,lo_off)
