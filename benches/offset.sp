@@ -41,6 +41,8 @@ cdone cal_done 0 10f
 .tran 1n 5.3u 0 1n
 
 .control
+* the truncation tolerance of the circuit without the XSPICE bridges, which ngspice tightens
+set xtrtol=7
 run
 let output = v(bbp) - v(bbn)
 meas tran pretrim_v avg output from=1.3u to=1.45u

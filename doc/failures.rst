@@ -38,6 +38,16 @@ LNA noise factor referred to the wrong temperature
    The port resistor of the .noise run sits at the circuit temperature, while F is defined at
    290 K. The ratio of LNA to source noise is now scaled by T/290 K.
 
+Cascode gate's AC ground too small for the mute
+   The first mute drove the cascode gate from an inverter with a 160 x 2 um NMOS capacitor
+   (about 2 pF) as its AC ground, where the gate had been tied to vdd. At typ the LNA's Gm fell
+   from 62.30 to 62.08 mS and the quad's share from 1.852 to 1.827, 0.15 dB of gain, because the
+   cascode's gate then moves with the drain signal through its gate capacitance. A 1 uF ideal
+   capacitor on the gate gave back the old figures, which placed the loss. The capacitor is now
+   1280 x 0.5 um (8.0 pF at 2.44 GHz, short channel for low series resistance) and the pull-up
+   PMOS 40 um wide: Gm 62.19 mS and share 1.839, 0.07 dB below the gate tied to vdd (lna
+   routine of the rx bench at typ on the schematic, run by hand).
+
 Mixer and TIA
 -------------
 
@@ -188,6 +198,42 @@ Comparison in the offset deck read as a file name
    ngspice's control language takes '>' as output redirection, so a code decoded with '>' wrote a
    file and failed. The deck uses 'gt'.
 
+Logic boundary halved the receiver's time step
+   With the SAR in d_cosim the rx transient took 404 accepted points per ns of running LO at typ,
+   against 220 with the SAR replaced by fixed codes. Taking the blocks out one at a time located
+   the cost in the adc_bridge alone, idle and with its clock stopped: its presence doubled the
+   points evenly over the whole run, not near the clock edges. ngspice reduces the truncation
+   tolerance trtol from 7 to 1 once XSPICE event-driven devices are in a circuit, so every step
+   was cut about twofold. The sequence decks set xtrtol=7, which restores the tolerance of the
+   same circuit without the logic; the points then equal those of the fixed-code run.
+
+Gain lost to gear's damping at a looser tolerance
+   With xtrtol=7 and gear integration the landed receiver's gain at typ fell from 44.25 dB to
+   44.09 dB at reltol 1e-4, to 43.86 dB at 3e-4 and to 43.45 dB at 1e-3, while the current and
+   the running offset held. Gear damps a resonance a little at every step, and the LNA's coils
+   carry a Q near 10 at 2.44 GHz. Trapezoidal integration has no such damping: 44.16 dB at 3e-4
+   and 44.23 dB at 1e-3. At 1e-3 its running offset moved 0.22 mV, so the sequence decks use
+   trapezoidal integration at reltol 3e-4 (CPU section of the README).
+
+Common-mode lift read as a signed maximum
+   The levels deck took the largest signed common-mode lift over the codes, so a negative lift at
+   one code was hidden and an all-negative set printed its smallest magnitude (-2.692 mV at typ
+   where -2.704 mV is the largest). The deck now keeps the signed lift of largest magnitude and
+   prints each code's lift.
+
+Start-up bench blind to the differential output
+   Settling was judged on the common mode and the bias nodes only, so a TIA that started
+   latched apart would have passed. The deck now also settles outp - outn, fails a pair left
+   more than 93 mV apart (beyond code +31), and adds a start with the halves held apart, since
+   the ramp and vdd starts are symmetric and leave no difference to see.
+
+Planted Miller fault caught by 0.07 deg
+   Miller capacitors at half their area gave 41.85 to 44.93 deg against the 45 deg limit. The
+   planted fault now draws the Miller zero resistors at a tenth of their length, a slip in the
+   resistor's length field, which gave 20.54 to 21.48 deg over typ, slow and fast while the
+   running state kept 69 deg or more, so the R_bb transient completes (signoff sim of the tia
+   bench on a patched copy).
+
 Model and logic
 ---------------
 
@@ -216,3 +262,41 @@ Reset test reading every output unknown
    at power-up. A second copy keeps reset low from time zero; its nine unknown bits at 1 ns are
    printed as unknown_outputs_reset_from_zero and as a listed miss. A simulation above kasrx must
    therefore give rst_n a falling edge.
+
+Calibration sweep drew with seed 20
+   A first cut of the seed table reused the draw seed's variable as its loop variable, so the
+   200 draws ran from the last sample's number. The loop variable was renamed and the parked
+   figures again equal the recorded run's.
+
+Listed misses of the sar bench read its own count
+   The pattern for tolerated cases also matched the line 'tolerated = 1', which the
+   search_once fault printed as a listed miss. The pattern now needs 'case' or 'sequence'.
+
+LO-induced spread paired across decks
+   The first cut of make cal-sweep subtracted, seed by seed, the OTA offset of the offsets bench
+   times the noise-gain change from the LO shift of offset_running. ngspice draws the kit's
+   mismatch in the order it expands instances, so two decks with different contents give one
+   seed different devices, and the pairs were of different dies. The sweep now subtracts the
+   OTA's part from the LO shift's spread in variance, which needs no pairing.
+
+Drawn core
+----------
+
+Comparator offset rose when sn and rn were balanced
+   With the clock shielded out of the input channel, the systematic offset of the extracted
+   comparator rose from 0.055 mV to 0.43 to 0.55 mV, over the 0.5 mV row at slow and fast. The
+   landed clkb coupling of 10 fF on sn had hidden an imbalance at xp and xn: the inn devices'
+   drain stripes lay beside the tail device (6.04 fF to tail on xp against 5.24 fF on xn), and the
+   net crossing the axis nearer the centre carried 1.6 um more Metal2. About 0.3 fF at xp moved
+   the offset by 0.4 mV. The input pair now has its sources on the outer stripes, the tail track
+   lies below the shields, and both crossing nets run to the same point; core_comparator then
+   gave 0.11 to 0.13 mV.
+
+LU.a in the comparator
+   Three shield levels put the latch's P+ 20.65 um from the top substrate tie. One shield level
+   was dropped and the tie placed 0.3 um lower.
+
+Metal2 notches
+   A via pad 0.145 um from a source pad on one vdd track in the comparator, and the replica's axis
+   crossing beside the switch's 0.51 um stripes in the TIA, broke M2.b. That riser has no via
+   there now, and rn steps to rp's level past the switch instead of crossing at the axis.

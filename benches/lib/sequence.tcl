@@ -82,10 +82,14 @@ proc sequence::body {stop rf {short 0}} {
         "cbbp bbp 0 2p" \
         "cbbn bbn 0 2p" \
         "cdone cal_done 0 10f" \
-        "* KLU: the extracted coupling capacitors made the default solver's factoring the larger cost" \
-        ".options method=gear reltol=1e-4 klu" \
+        "* KLU: the extracted coupling capacitors made the default solver's factoring the larger cost." \
+        "* Trapezoidal integration keeps the coils' Q, where gear's damping lowered the gain." \
+        ".options method=trap reltol=3e-4 klu" \
         ".tran 1n $stop 0 1n" \
         ".control" \
+        "* ngspice tightens trtol from 7 to 1 where XSPICE bridges are present, which doubled the" \
+        "* points with the LO running; the usual truncation-error tolerance is kept" \
+        "set xtrtol=7" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "save v(rfin) v(bbp) v(bbn) i(vdd) v(cal_done) v(cal_en) v(vdd) [join [bits]]" \
