@@ -37,7 +37,8 @@ cbbp bbp 0 2p
 cbbn bbn 0 2p
 cdone cal_done 0 10f
 
-.options method=gear reltol=1e-4
+* trapezoidal integration at reltol 3e-4, as in the receiver's sequence decks
+.options method=trap reltol=3e-4
 .tran 1n 5.3u 0 1n
 
 .control

@@ -212,3 +212,132 @@ run's logs before the plan changed. The numbering goes on from the table above.
      - Crossings ss with wcs at 85 C and 1.08 V, ff with bcs at 85 C and 1.08 V, ss with bcs at
        -40 C and 1.08 V, ff with wcs at -40 C and 1.32 V.
      - make crossings, recorded in Crossings of the ranges.
+
+Review of the signed-off design
+-------------------------------
+
+The design with every row of the specification met was read again as a design review reads it:
+netlists, the drawn core and its extraction, the benches, and two short runs of the landed
+schematics at typ (three copies of LNA, mixer and TIA with the LO running and one switch 2 nm
+longer; an operating point of the TIA). The plan's next parts (calibration with the LO running,
+the RC search, the simulation cost, the layout repairs) were read for failures in operation, at
+limits and mode changes, and against the budgets, by reading and arithmetic. The numbering goes on
+from the tables above. Rows whose fix belongs to the RC search and the TIA redrawn around it have
+no covering run yet; their misses stay on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - 21
+     - rfp (behind Cc) and rfn float at DC, so each switch pair pumps charge between inp and inn
+       once the LO runs. A 2 nm longer rfp switch moved the differential input current by
+       1.53 uA (4.4 mV at the output), an rfn switch by 0.80 uA; with the kit's 2 nm length sigma
+       per instance the four switches give about 7 mV sigma. Seed 1 moved -6.1 mV when the LO
+       started.
+     - the 12 mV residual holds only with the LO parked
+     - Port lna_on mutes the LNA by its cascode gate, and a second search runs with the LO running
+       and the LNA muted (calibration sequence in the README); the model's running state carries
+       an LO-induced offset drawn per die.
+     - @ROW21@
+   * - 22
+     - The outputs sit at 0.30 V with the second-stage gate at 0.49 V, so each output falls only
+       about 0.15 V and the in-band 1 dB compression is near -45 dBm.
+     - product gap, no gain control
+     - Gain steps are later work, after the quadrature channel.
+     - None yet; no compression record has been run.
+   * - 23
+     - Rf, the replica and the common-mode reference are rsil, so the crossings miss the pole
+       (0.994 and 2.454 MHz), the DAC LSB and range, and the switch Ron (33.3 ohm).
+     - crossing misses
+     - The RC search on Rf, and wider switches or a common mode that tracks less; the DAC LSB
+       follows absolute rsil and stays listed where it misses.
+     - None yet: the RC search is the next part of the plan. The misses are on signoff/pending.
+   * - 24
+     - The quad is double-balanced in name only: the rfn switches carry no signal and take half
+       the LO drive, and second-order rejection rests on one switch pair's matching.
+     - LO power, IIP2
+     - A differential feed of the quad is later work.
+     - None yet.
+   * - 25
+     - The OTA first stage has a gain of about 41, so the OTA's DC gain is about 230 and the
+       virtual ground about 42 ohm at 1 MHz against R_bb of 260 ohm.
+     - margin on gain and blocker handling
+     - First-stage gain of at least 100, with the TIA redrawn around the RC search.
+     - None yet.
+   * - 26
+     - In the comparator the clock track ran 0.3 um beside inp along its whole length and not
+       beside inn (3.68 fF to clkb on inp against 0.12 fF on inn).
+     - static comparator offset that stays after calibration
+     - Supply shields between the inputs, the latch outputs and the clock above the input pair;
+       inp and inn over the same span; the clock riser outermost (layout/core.tcl).
+     - pairs bench: inp 15.52 fF against inn 15.62 fF, 0.04 fF to clkb;
+       comparator_systematic_offset @ROW26@.
+   * - 27
+     - Every ratio-setting pair of passives in the TIA is mirrored far apart: Rf halves 275 um,
+       Cf 146 um, the input capacitors 146 um, the replica 199 um.
+     - IIP2 and offset margin
+     - Interleaved rsil rows with end dummies, Cf as a 4 x 2 checkerboard, input capacitors ABBA,
+       drawn with the Rf segments of the RC search.
+     - None yet.
+   * - 28
+     - Differential pairs differed in extracted capacitance by 21 % (comparator sn and rn),
+       19.5 % (TIA s4p and s4n), 17 % (replica rp and rn) and 11 % (DAC inp and inn).
+     - margin on offset and IIP2
+     - Tracks moved off one half (vcn, lo_off, clkb), the DAC's outputs mirrored with a riser on
+       each side and shields on both sides; no capacitor was added.
+     - pairs bench, row pair_mismatch at most 5 %: @ROW28@
+   * - 29
+     - The levels deck took the signed maximum of the common-mode lift over the codes, so a lift
+       of -25 mV at one code passed dac_return.
+     - false pass possible
+     - The signed lift of largest magnitude, with each code's lift printed.
+     - levels at every corner (@ROW29@); tests/levels.test.
+   * - 30
+     - The start-up bench held only the common mode and the bias, so a TIA that starts latched
+       apart passes.
+     - false pass possible
+     - settle_us covers the differential output too, an output pair left beyond code +31 fails,
+       and a start with the halves held apart is added.
+     - startup at every corner (@ROW30@); tests/startup.test.
+   * - 31
+     - The NF estimate leaves out noise folded from the LO harmonics, and the results did not say
+       so.
+     - a figure that claims more than was run
+     - Stated beside the figure.
+     - README and datasheet.
+   * - 32
+     - The R_bb transient steps at 10 ps and costs 6.6 CPU-min per microsecond of running LO
+       against 20.9 for rx, and a run with the 10 ps breakpoint train removed gave the same points.
+       With 3.8 us more of running LO in rx and ten offset_running runs, CI would pass 116 min.
+     - CPU time, time-out
+     - The cost of the logic boundary was found (ngspice tightens the truncation tolerance where
+       XSPICE bridges are present) and removed, the sequence and R_bb transients integrate
+       trapezoidally at reltol 3e-4 with steps from the truncation error, offset_running runs two
+       seeds in CI and more in make cal-sweep, and each transient prints its points and CPU.
+     - @ROW32@
+   * - 33
+     - With Rf trimmed the DAC step follows 1/Cf: the fast corner's LSB becomes 3.43 mV and fails
+       dac_lsb.
+     - fails dac_lsb
+     - The DAC's reference diode gets legs switched in the Rf code's binary weights.
+     - None yet: part of the RC search.
+   * - 34
+     - Three binary series segments step 25 % to 10 %, the search ends on one side, and the
+       crossing moves 12.5 % per LSB of residual offset: the tuned pole lands from 1.36 to
+       2.01 MHz at typ.
+     - margin on channel_pole
+     - Four bits, a half-step segment during the trials, a step from 24 codes to 8 codes.
+     - None yet: part of the RC search.
+   * - 35
+     - Near the ends of the DAC range the step clamps, so from a parked code of +29 every trial
+       reads too slow and from -26 too fast.
+     - fails channel_pole for such a die
+     - The step goes toward the centre by the sign of the trimmed code and shrinks where the range
+       runs out.
+     - None yet: part of the RC search.

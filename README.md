@@ -5,8 +5,10 @@ drives an inductively degenerated cascode LNA whose gate, source and load coils 
 spirals. The LNA current is commutated by a double-balanced passive mixer, fed single-ended, into
 the virtual ground of a fully differential two-stage Miller TIA. At start-up, with the LO parked, a
 6-bit SAR loop clocked at 20 MHz reads the TIA output with a StrongARM comparator and trims its
-offset through a signed current DAC at the TIA inputs. The quadrature channel will be a second
-mixer, TIA, DAC and comparator on the same LNA output.
+offset through a signed current DAC at the TIA inputs. The same search runs again with the LO
+running and the LNA muted by its cascode gate, so the offset trimmed is the one the receiver has
+while it receives. The quadrature channel will be a second mixer, TIA, DAC and comparator on the
+same LNA output.
 
 ```
                  vdd                        lop  lon (50 ohm, 0 V to vdd)
@@ -114,6 +116,25 @@ is in Crossings of the ranges, which also compares the channel pole from a two-t
 
 ![drawn core](doc/core_layout.png)
 
+## Calibration sequence
+
+| step | LO | lo_on | lna_on | what happens |
+|---|---|---|---|---|
+| reset | parked | low | low | rst_n released |
+| parked search | parked | low | low | cal_en rises; the SAR trims the offset with the R_bb replica across the TIA inputs |
+| running search | running | high | low | the LO starts and lo_on rises; 0.5 us later cal_en rises again and the SAR trims the offset with the LO running |
+| receive | running | high | high | lna_on rises; the code is held until the next search or reset |
+
+Each rising edge of cal_en starts a search from the mid code, so the same logic serves both
+searches, and cal_done rises within 63 cycles of each. The running search is needed because rfp
+(behind the coupling capacitor) and rfn float at DC, so each switch pair pumps charge between inp
+and inn once the LO runs, and the switches' length mismatch turns that into an offset that the
+parked search cannot see. lna_on low pulls the cascode gate of the LNA to vss through a driver in
+kasrx_lna; the gate's AC ground at 2.44 GHz is an 8 pF MOS capacitor, since the MIM budget has no
+room for it. With the LNA muted the LO leakage at lna_out still sees the load coil and the drain
+capacitance, so the self-mixing offset through lna_out is trimmed too. The RC search of the plan
+is not built yet.
+
 ## Real-number model and calibration logic
 
 rtl/kasrx_model.sv models the channel at baseband for simulations above it. Its gain is
@@ -121,7 +142,10 @@ rtl/kasrx_model.sv models the channel at baseband for simulations above it. Its 
 current, d the share of that current that reaches the quad and ZT the TIA transimpedance with
 its inputs terminated by R_bb. The OTA offset sees the noise gain of each state (1 parked,
 1 + 2 Rf / R_replica parked with the replica, 1 + 2 Rf / R_bb running), and the DAC, the half unit
-and the comparator act with their measured steps and offset. The rx bench measures every
+and the comparator act with their measured steps and offset. While the LO runs an LO-induced offset,
+the charge that the switch pairs pump between inp and inn apart from the noise-gain change, is
+added at the output; the rx bench leaves it at zero and make cal-sweep draws it per die. lna_on
+low mutes the signal. The rx bench measures every
 parameter on the blocks at its own corner and seed through the header and netlist of its
 transistor runs (benches/lib/model.tcl), runs the model around rtl/sar.sv in Icarus on its own
 timeline (benches/model/rx_model.sv) and prints model_gain_db, model_error_db and the model's
@@ -137,7 +161,12 @@ decision strobed 450 ns after a large code step can still go the wrong way near 
 within the reach that the model's pole gives the code across the boundary is accepted and counted
 as tolerated (sar_tolerated); everywhere else the nearest code is required. The reset test
 (benches/model/sar_reset.sv) lets reset fall from unknown with cal_en and comp unknown, releases
-it and counts every output bit that is unknown at any of 12 checks. The first version of each
+it and counts every output bit that is unknown at any of 12 checks. Ten whole calibration sequences
+follow, each from reset with an offset that appears only with the LO running (plus and minus 3,
+10 and 21 mV, and four with mid-code and OTA offsets as well): the parked search, the LO start,
+the running search 0.5 us later with the LNA muted, then the LNA on. Each search must end on the
+nearest code within 63 cycles, and the running residual with the LNA on must equal the output at
+that code. The first version of each
 check failed cases that stay in as listed misses, printed by the bench and kept in signoff/pending:
 the two tolerated calibrations, and a copy of the SAR whose reset is low from time zero, whose
 nine outputs stay unknown until the first clock edge because RTL simulation resets on the falling
