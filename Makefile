@@ -91,11 +91,17 @@ layout: all
 SWEEP := crossings/kasrx_cal_sweep.toml
 SWEEP_CORNERS := typ,ss_wcs_hot
 
+# The ten whole sequences run beside the shorter runs, five cores against three, as two waves
+# of them take about as long as all the rest on three cores.
 cal-sweep: all
-	signoff sim $(SWEEP) model --corner $(SWEEP_CORNERS) --out build/cal_sweep/model
-	signoff sim $(SWEEP) offsets --corner $(SWEEP_CORNERS) --samples 20 --out build/cal_sweep/offsets
-	signoff sim $(SWEEP) lo_shift --corner $(SWEEP_CORNERS) --samples 20 --out build/cal_sweep/lo_shift
-	signoff sim $(SWEEP) offset_running --corner $(SWEEP_CORNERS) --samples 5 --out build/cal_sweep/running
+	@mkdir -p build/cal_sweep
+	signoff sim $(SWEEP) offset_running --corner $(SWEEP_CORNERS) --samples 5 -j 5 \
+	  --out build/cal_sweep/running >build/cal_sweep/running.log 2>&1 & running=$$!; status=0; \
+	signoff sim $(SWEEP) model --corner $(SWEEP_CORNERS) -j 3 --out build/cal_sweep/model && \
+	signoff sim $(SWEEP) offsets --corner $(SWEEP_CORNERS) --samples 20 -j 3 --out build/cal_sweep/offsets && \
+	signoff sim $(SWEEP) lo_shift --corner $(SWEEP_CORNERS) --samples 20 -j 3 --out build/cal_sweep/lo_shift \
+	  || status=$$?; \
+	wait $$running || status=$$?; cat build/cal_sweep/running.log; exit $$status
 	tclsh benches/cal_sweep.tcl build/cal_sweep doc/cal_sweep
 
 # doc/datasheet.rst and its plots from the receiver's last signoff run, which is run first where

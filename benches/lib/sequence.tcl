@@ -85,7 +85,8 @@ proc sequence::body {stop rf {short 0}} {
         "* KLU: the extracted coupling capacitors made the default solver's factoring the larger cost." \
         "* Trapezoidal integration keeps the coils' Q, where gear's damping lowered the gain." \
         ".options method=trap reltol=3e-4 klu" \
-        ".tran 1n $stop 0 1n" \
+        "* 2 ns past the last window, so that no window reaches past the data as written" \
+        ".tran 1n [expr {$stop + 2e-9}] 0 1n" \
         ".control" \
         "* ngspice tightens trtol from 7 to 1 where XSPICE bridges are present, which doubled the" \
         "* points with the LO running; the usual truncation-error tolerance is kept" \
