@@ -177,7 +177,7 @@ plot {", ".join(series)}
 
 
 def baseband_plot(run, doc, work):
-    path = os.path.join(run, "spec", "rx", "typ", "rx.dat")
+    path = os.path.join(run, "spec", "rx", "typ", "sequence.dat")
     kept = os.path.join(work, "baseband.dat")
     last = -1.0
     count = 0
@@ -200,10 +200,11 @@ set xlabel 'time (us)'
 set ylabel 'bbp - bbn (mV)'
 set grid
 set key off
-set xrange [0:5.5]
+set xrange [0:9.3]
 set yrange [-170:190]
-set label 'calibration, LO parked' at 0.5,90
-set label 'LO running, -50 dBm' at 3.6,170
+set label 'parked search' at 0.5,90
+set label 'running search, LNA muted' at 4.1,90
+set label 'LNA on, -50 dBm' at 7.4,170
 plot '{kept}' using 1:2 with lines lw 1 lc rgb '#1f77b4'
 """)
 
