@@ -48,9 +48,10 @@ proc rbb::measure {{amplitude 2e-6}} {
         "cbbn bbn 0 2p" \
         "iprobe inn inp dc 0 sin(0 $amplitude $probe 0 0 0)" \
         "* KLU: the extracted coupling capacitors made the default solver's factoring the larger cost." \
-        "* Trapezoidal integration and steps from its truncation error, as in the receiver's sequence." \
-        ".options method=trap reltol=3e-4 klu" \
-        ".tran 1n $stop [expr {$settle - 2e-9}]" \
+        "* The mixer's share of the probe current moved by 10 % with the integration settings, so the" \
+        "* landed 10 ps steps by gear are kept until a settled setting is found." \
+        ".options method=gear reltol=1e-4 klu" \
+        ".tran 10p $stop [expr {$settle - 2e-9}]" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \

@@ -240,17 +240,42 @@ files, and their netlists stayed equal device for device.
 
 ## CPU time
 
-The CI run above took 57.0 minutes of wall-clock time on 8 cores and 227 minutes of CPU time in
-all (`time .ci/run`). For its first 8 minutes a separate run of the rx bench at two seeds shared
-the machine. The rx bench is its critical path: at typ it took 40.6 minutes, of which 33.0
-minutes were the receiver transient (calibration with the LO parked, then 1.5 us with the LO
-running), 7.0 minutes the transient that measures R_bb and 17 s the block runs and the model,
-with seconds for the two noise runs; slow and fast took 38.3 and 39.4 minutes (times from the
-run folders' file times). These ran on the extracted core with the KLU solver (Design failures,
-Receiver and benches). ngspice runs on one thread, so its CPU time is at most these figures. The
-rx bench's limit is 80 minutes. The flow bench took 55 s of wall-clock time on 2 threads and
-1.0 minute of CPU time (its flow_cpu_min), the SAR bench 5 s. The planted faults reran their rows
-in 14.2 minutes (signoff/kasrx.toml), most of it miller_half's tia bench, whose fast corner ran
-after the other two, and 40 s (signoff/core.toml); the datasheet took seconds. make cal-sweep took 10.4
-minutes on 8 cores (25.6 minutes of user CPU time). The specification aims CI at 30 minutes; this
-run missed that aim, and the miss is on the pending list.
+A bench's simulation cost is part of its design, so every transient of rx, tia and
+offset_running prints its accepted and rejected points and its CPU seconds (NAME_accepted,
+NAME_rejected, NAME_cpu_s, from ngspice's rusage report).
+
+The receiver transient is the largest cost, and with the LO running it was set by two things.
+ngspice tightens its truncation tolerance trtol from 7 to 1 once XSPICE event-driven devices are
+in a circuit, and the adc_bridge of the SAR boundary is one, so every step was about half as long
+as the same circuit needed without the logic (Design failures, Receiver and benches). The
+sequence decks and the offset deck set xtrtol=7 to keep the usual tolerance. Trapezoidal
+integration then replaced gear, whose damping lowered the gain as the tolerance was loosened, and
+the 10 ps breakpoint train of the landed deck was removed, so the step comes from the truncation
+error alone. The table compares these settings on the landed deck and circuit at typ (calibration
+with the LO parked, then 1.5 us of running LO with the tone, figures over the 1 us window). Each
+ran once by hand in this work, on the landed extraction, with up to ten other simulations sharing
+the 8 cores, so the CPU seconds carry some of that load.
+
+| settings | transient CPU, 5.5 us | accepted points per ns of running LO | gain | running offset |
+|---|---|---|---|---|
+| landed: gear, reltol 1e-4, trtol 1 through the bridges, 10 ps breakpoints | 2109 s | 395 | 44.246 dB | -0.041 mV |
+| gear, reltol 1e-4, xtrtol 7 | 1231 s | 217 | 44.089 dB | -0.035 mV |
+| gear, reltol 3e-4, xtrtol 7 | 859 s | 157 | 43.855 dB | -0.044 mV |
+| gear, reltol 1e-3, xtrtol 7 | 612 s | 105 | 43.451 dB | -0.128 mV |
+| trapezoidal, reltol 3e-4, xtrtol 7 (kept) | 670 s | 123 | 44.158 dB | -0.108 mV |
+| trapezoidal, reltol 5e-4, xtrtol 7 | 555 s | 105 | 44.094 dB | -0.006 mV |
+| trapezoidal, reltol 1e-3, xtrtol 7 | 526 s | 84 | 44.230 dB | 0.181 mV |
+| trapezoidal, reltol 1e-3, xtrtol 7, steps of at most 10 ps | 1346 s | 132 | 44.264 dB | -0.272 mV |
+
+With the parked part taken out (46.6 s to 4 us for the landed deck, 23.8 s for the kept
+settings), a microsecond of running LO cost 22.9 CPU-min before and 7.2 CPU-min after, 3.2 times
+less. Against the landed run the kept settings moved the gain by -0.09 dB, the supply current by
+0.04 % and the running offset by 0.07 mV. The R_bb transient now also integrates trapezoidally at
+reltol 3e-4 with steps from the truncation error, in place of 10 ps steps by gear: 264.2 ohm
+against 259.9 ohm at typ (1.7 %) in about half the time. The offset deck's parked transient at
+the same settings gave the residuals of two seeds and the forced case at slow within 0.1 uV of the
+gear run in a third of its time. A fifth of the landed cost was not reached: every setting
+cheaper than the kept one missed the landed gain by more than 0.1 dB or the running offset by
+more than 0.1 mV.
+
+@CI_CPU@
