@@ -114,7 +114,7 @@ proc sequence::run {name stop rf} {
     variable lna_start
     variable period
     set short [expr {$stop <= $running_start}]
-    set log [ngspice::run $name [body $stop $rf $short] 70]
+    set log [ngspice::run $name [body $stop $rf $short] 120]
     ngspice::points $name $log
 
     set done [ngspice::figure $log t_done]
