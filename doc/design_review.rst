@@ -189,11 +189,13 @@ run's logs before the plan changed. The numbering goes on from the table above.
      - Miller capacitors at a tenth would make the TIA oscillate in the R_bb transient, which
        ends in a crash, and a crash is no catch.
      - planted fault not a catch
-     - The planted fault draws the Miller capacitors at half their area, in the schematic and the
-       layout script.
-     - fault miller_half on tia_phase_margin (signoff/kasrx.toml): with it the phase margin
-       read 41.85 to 44.93 deg over typ, slow and fast against at least 45 deg (CI run of
-       95319a2), so the catch holds at every corner but by only 0.07 deg at the closest.
+     - The planted fault first drew the Miller capacitors at half their area; it now draws the
+       Miller zero resistors R6 and R7 at a tenth of their length (30 um), in the schematic and
+       the layout script.
+     - Half the Miller area read 41.85 to 44.93 deg over typ, slow and fast (CI run of 95319a2),
+       a catch by only 0.07 deg at the closest corner. Fault miller_zero_tenth on
+       tia_phase_margin (signoff/kasrx.toml): @MILLER@; the running state keeps 69 deg or more,
+       so the R_bb transient completes.
    * - 19
      - The source coil at half its inductance moves S11 only to about -10 dB, and the model takes
        its Gm from the faulted block.
@@ -244,7 +246,11 @@ no covering run yet; their misses stay on signoff/pending.
      - Port lna_on mutes the LNA by its cascode gate, and a second search runs with the LO running
        and the LNA muted (calibration sequence in the README); the model's running state carries
        an LO-induced offset drawn per die.
-     - @ROW21@
+     - rows running_residual and offset_running (CI run of c983d2d): with nominal devices the
+       running offset read -0.0002, 0.015 and 0.012 mV at typ, slow and fast after the running
+       search, and at typ seeds 1 and 2 moved -3.04 and +4.14 mV when the LO started and read
+       0.32 and 1.62 mV after both searches with the LNA on (the second search moved each code by
+       one LSB). @SWEEP21@
    * - 22
      - The outputs sit at 0.30 V with the second-stage gate at 0.49 V, so each output falls only
        about 0.15 V and the in-band 1 dB compression is near -45 dBm.
@@ -277,7 +283,7 @@ no covering run yet; their misses stay on signoff/pending.
      - Supply shields between the inputs, the latch outputs and the clock above the input pair;
        inp and inn over the same span; the clock riser outermost (layout/core.tcl).
      - pairs bench: inp 15.52 fF against inn 15.62 fF, 0.04 fF to clkb;
-       comparator_systematic_offset @ROW26@.
+       comparator_systematic_offset 0.130, 0.112 and 0.116 mV at typ, slow and fast (signoff/core.toml, CI run of c983d2d).
    * - 27
      - Every ratio-setting pair of passives in the TIA is mirrored far apart: Rf halves 275 um,
        Cf 146 um, the input capacitors 146 um, the replica 199 um.
@@ -291,20 +297,22 @@ no covering run yet; their misses stay on signoff/pending.
      - margin on offset and IIP2
      - Tracks moved off one half (vcn, lo_off, clkb), the DAC's outputs mirrored with a riser on
        each side and shields on both sides; no capacitor was added.
-     - pairs bench, row pair_mismatch at most 5 %: @ROW28@
+     - pairs bench, row pair_mismatch at most 5 %: 3.22 % worst (DAC inp and inn), from 28.56 % (comparator inp and inn) on the landed
+       core; sn/rn 1.89 %, s4p/s4n 0.75 %, rp/rn 1.66 % (CI run of c983d2d). The neighbours are not
+       all the same yet (pair_neighbour_ff 13.2 fF, signoff/pending).
    * - 29
      - The levels deck took the signed maximum of the common-mode lift over the codes, so a lift
        of -25 mV at one code passed dac_return.
      - false pass possible
      - The signed lift of largest magnitude, with each code's lift printed.
-     - levels at every corner (@ROW29@); tests/levels.test.
+     - levels at every corner (-2.70, 1.63 and -6.14 mV in the CI run of c983d2d); tests/levels.test.
    * - 30
      - The start-up bench held only the common mode and the bias, so a TIA that starts latched
        apart passes.
      - false pass possible
      - settle_us covers the differential output too, an output pair left beyond code +31 fails,
        and a start with the halves held apart is added.
-     - startup at every corner (@ROW30@); tests/startup.test.
+     - startup at every corner (0.77, 0.74 and 0.78 us in the CI run of c983d2d); tests/startup.test.
    * - 31
      - The NF estimate leaves out noise folded from the LO harmonics, and the results did not say
        so.
@@ -317,10 +325,13 @@ no covering run yet; their misses stay on signoff/pending.
        With 3.8 us more of running LO in rx and ten offset_running runs, CI would pass 116 min.
      - CPU time, time-out
      - The cost of the logic boundary was found (ngspice tightens the truncation tolerance where
-       XSPICE bridges are present) and removed, the sequence and R_bb transients integrate
-       trapezoidally at reltol 3e-4 with steps from the truncation error, offset_running runs two
-       seeds in CI and more in make cal-sweep, and each transient prints its points and CPU.
-     - @ROW32@
+       XSPICE bridges are present) and removed, the sequence transients integrate trapezoidally at
+       reltol 3e-4 with steps from the truncation error, offset_running runs two seeds in CI and
+       more in make cal-sweep, and each transient prints its points and CPU. The R_bb transient
+       keeps its 10 ps steps, as its figure moved 10 % with the integration settings.
+     - rx at typ on the landed deck and circuit: 22.9 CPU-min per microsecond of running LO before
+       and 7.2 after, with the gain 0.09 dB, the current 0.04 % and the running offset 0.07 mV
+       from the landed run (CPU section of the README); the whole CI run @CI32@.
    * - 33
      - With Rf trimmed the DAC step follows 1/Cf: the fast corner's LSB becomes 3.43 mV and fails
        dac_lsb.

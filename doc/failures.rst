@@ -215,6 +215,15 @@ Gain lost to gear's damping at a looser tolerance
    and 44.23 dB at 1e-3. At 1e-3 its running offset moved 0.22 mV, so the sequence decks use
    trapezoidal integration at reltol 3e-4 (CPU section of the README).
 
+R_bb moved with the integration settings
+   The R_bb transient reads the mixer's share of a 2 uA differential probe at 2 MHz with the LO
+   running. On the landed circuit at typ, trapezoidal integration at reltol 3e-4 with steps from
+   the truncation error read 264.2 ohm against 259.9 ohm with 10 ps steps by gear. On the circuit
+   with the LNA mute and the repaired core it read 231.3 ohm, 254.3 ohm at reltol 1e-4, and the
+   10 ps gear run 281.4 ohm. A figure that moves 10 % with the integrator is not settled, so the
+   10 ps gear steps are kept and the spread is listed on signoff/pending until a converged setting
+   is shown.
+
 Common-mode lift read as a signed maximum
    The levels deck took the largest signed common-mode lift over the codes, so a negative lift at
    one code was hidden and an all-negative set printed its smallest magnitude (-2.692 mV at typ

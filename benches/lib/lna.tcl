@@ -172,8 +172,9 @@ proc lna::measure {{load mixer}} {
 }
 
 # dict lna_wake_us lna_mute_db: the LNA current into the stand-in load at 2.44 GHz while lna_on
-# rises at 100 ns; wake is the time after the edge until the amplitude, taken over 50 LO periods,
-# stays within 1 % of its final value
+# rises at 100 ns, its amplitude taken over windows of 50 LO periods (20.5 ns) from the edge on;
+# wake is the end of the last window more than 1 % from the final amplitude, and at least the
+# first window's end, which is the figure's resolution
 proc lna::wake {} {
     variable frequency
     set edge 100e-9
@@ -210,14 +211,14 @@ proc lna::wake {} {
     ngspice::points wake $log
 
     set data [tone::read [file join [ngspice::setting DIR] wake.dat]]
+    set muted [tone::amplitude $data 1 $frequency [expr {$edge - $window}] $edge]
     set amplitudes {}
-    for {set start 0.0} {$start + $window <= $stop} {set start [expr {$start + $window}]} {
+    for {set start $edge} {$start + $window <= $stop} {set start [expr {$start + $window}]} {
         lappend amplitudes [list [expr {$start + $window}] [tone::amplitude $data 1 $frequency $start [expr {$start + $window}]]]
     }
     set final [expr {([lindex $amplitudes end 1] + [lindex $amplitudes end-1 1]) / 2.0}]
-    set muted [lindex $amplitudes 0 1]
     if {$final <= 0} {error "lna: no signal current with lna_on high"}
-    set settled $edge
+    set settled [lindex $amplitudes 0 0]
     foreach pair $amplitudes {
         lassign $pair end amplitude
         if {abs($amplitude - $final) > 0.01 * $final} {set settled $end}

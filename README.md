@@ -29,67 +29,84 @@ same LNA output.
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone of commit aa2464a, started at
-21:23 UTC on 2026-12-25 on 8 cores; the datasheet (doc/datasheet.rst) was made from the same run.
-The transistor figures equal those of the earlier runs of 95319a2 and 9d87490. The corners are typ (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The TIA,
-comparator and DAC are drawn (layout/core.tcl); wherever a bench simulates one of them it runs
-Magic's extraction of its layout, capacitance only, with each device's parallel fingers merged into
-one instance (layout/fingers.py). Such figures are marked extracted. The LNA, mixer, bias and coils
-have no layout, so signoff's own table says "on the schematic" for every row that includes them;
-figures marked schematic ran no drawn cell, and model figures come from the real-number model in
-Icarus. Every row of the specification was met; signoff/pending lists the misses of the crossings
-run and the CI time.
+All figures below are from one run of `.ci/run` on a clean clone of commit c983d2d, started at
+04:46 UTC on 2026-12-26 on 8 cores, which for most of its length shared the machine with runs of
+make cal-sweep; the datasheet (doc/datasheet.rst) was made from the same run. The corners are typ
+(tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
+passives). The TIA, comparator and DAC are drawn (layout/core.tcl); wherever a bench simulates one
+of them it runs Magic's extraction of its layout, capacitance only, with each device's parallel
+fingers merged into one instance (layout/fingers.py). Such figures are marked extracted. The LNA,
+mixer, bias and coils have no layout, so signoff's own table says "on the schematic" for every row
+that includes them; figures marked schematic ran no drawn cell, and model figures come from the
+real-number model in Icarus. Every row of the specification and of the project's own was met;
+signoff/pending lists the misses of the crossings run, the CI time and CPU budgets, the settling
+of R_bb, the neighbours of the drawn pairs and the listed misses of the SAR bench.
 
 | row | limit | typ | slow | fast | netlist | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, pin voltage to differential baseband | at least 28 dB | 44.25 dB | 42.11 dB | 45.14 dB | extracted | rx |
-| conversion gain from the source EMF | | 36.69 dB | 34.57 dB | 37.78 dB | extracted | rx |
-| S11 over 2.40 to 2.48 GHz | at most -10 dB | -14.99 dB | -15.64 dB | -14.85 dB | extracted | s11 |
-| S11, 20 fixed seeds at slow | at most -10 dB | | -16.76 to -15.13 dB | | extracted | s11 |
-| double-sideband NF at 1 MHz (estimate) | at most 7 dB (stretch 6 dB) | 4.29 dB | 3.93 dB | 4.68 dB | extracted | rx |
-| residual offset, 20 seeds at 1.08 V and 85 C, LO parked with the replica | at most 12 mV (stretch 6 mV) | | 3.31 mV, worst of 40 at slow and fast | | extracted | offset |
-| running offset, LO running, no mismatch | | -0.04 mV | -0.03 mV | -0.02 mV | extracted | rx |
-| calibration cycles | at most 64 | 63 | 63 | 63 | extracted | offset |
+| conversion gain, pin voltage to differential baseband | at least 28 dB | 44.12 dB | 42.01 dB | 45.01 dB | extracted | rx |
+| conversion gain from the source EMF | | 36.57 dB | 34.47 dB | 37.66 dB | extracted | rx |
+| S11 over 2.40 to 2.48 GHz | at most -10 dB | -15.13 dB | -15.70 dB | -15.06 dB | extracted | s11 |
+| S11, 20 fixed seeds at slow | at most -10 dB | | -17.07 to -15.18 dB | | extracted | s11 |
+| double-sideband NF at 1 MHz (estimate) | at most 7 dB (stretch 6 dB) | 4.14 dB | 3.95 dB | 4.68 dB | extracted | rx |
+| residual offset, 20 seeds at 1.08 V and 85 C, LO parked with the replica | at most 12 mV (stretch 6 mV) | | 3.18 mV, worst of 40 at slow and fast | | extracted | offset |
+| calibration cycles, parked search | at most 64 | 63 | 63 | 63 | extracted | offset |
 | residual offset with 16 LSB forced | at most 12 mV | 1.38 mV | 1.10 mV | 1.67 mV | extracted | offset |
-| supply current, LO running | at most 11 mA | 4.48 mA | | | extracted | rx |
+| running offset after the running search, LNA on, nominal devices (running_residual) | within 6 mV | -0.0002 mV | 0.015 mV | 0.012 mV | extracted | rx |
+| output shift when the LO starts, before the running search, nominal devices | | -0.15 mV | -0.24 mV | -0.56 mV | extracted | rx |
+| calibration cycles, running search | | 63 | 63 | 63 | extracted | rx |
+| residual offset with the LO running and the LNA on, seeds 1 and 2 at typ (offset_running) | at most 6 mV | 0.32 and 1.62 mV | | | extracted | offset_running |
+| output shift when the LO starts, seeds 1 and 2 at typ | | -3.04 and 4.14 mV | | | extracted | offset_running |
+| supply current, LO running | at most 11 mA | 4.49 mA | | | extracted | rx |
+| LNA current into the stand-in load at 2.44 GHz, muted against on (lna::wake, run by hand) | | -66.6 dB | -66.9 dB | -66.4 dB | schematic | rx |
+| LNA within 1 % of its full current after lna_on rises, over 20.5 ns windows (lna::wake, run by hand) | within 0.5 us | within 20.5 ns | within 20.5 ns | within 20.5 ns | schematic | rx |
 | lowest coil self-resonance | above 10 GHz | 10.46 GHz | 10.46 GHz | 10.46 GHz | schematic | coils |
-| channel pole | 1 to 2 MHz | 1.46 MHz | 1.51 MHz | 1.55 MHz | extracted | tia |
+| channel pole | 1 to 2 MHz | 1.47 MHz | 1.52 MHz | 1.56 MHz | extracted | tia |
 | TIA phase margin, lowest of LO running, parked and parked with lo_on high | at least 45 deg | 58.5 deg | 60.0 deg | 59.2 deg | extracted | tia |
-| CMFB phase margin | at least 45 deg | 58.7 deg | 61.9 deg | 57.8 deg | extracted | tia |
-| first-stage common-mode phase margin | at least 45 deg | 107.3 deg | 120.4 deg | 109.2 deg | extracted | tia |
-| start-up settling | at most 5 us | 0.77 us | 0.74 us | 0.78 us | extracted | startup |
-| R_bb with the LO running | | 259.9 ohm | 268.5 ohm | 235.7 ohm | extracted | rx |
+| CMFB phase margin | at least 45 deg | 57.0 deg | 60.4 deg | 56.0 deg | extracted | tia |
+| first-stage common-mode phase margin | at least 45 deg | 107.3 deg | 120.0 deg | 109.2 deg | extracted | tia |
+| start-up settling of the bias, the output common mode and the output difference, four starts | at most 5 us | 0.77 us | 0.74 us | 0.78 us | extracted | startup |
+| R_bb with the LO running (10 ps steps by gear) | | 281.4 ohm | 270.9 ohm | 241.3 ohm | extracted | rx |
 | R_bb replica in kasrx_tia | | 269.2 ohm | 264.6 ohm | 269.5 ohm | extracted | rx |
 | DAC LSB | 2.7 to 3.3 mV | 3.23 mV | 2.84 mV | 3.25 mV | extracted | dac |
 | DAC span, code 0 to -32 | at least 86.4 mV | 103.4 mV | 90.9 mV | 103.8 mV | extracted | dac |
 | DAC span, code 0 to +31 | at least 83.7 mV | 100.2 mV | 88.1 mV | 100.6 mV | extracted | dac |
-| TIA input minus output common mode over codes | within 20 mV | -2.7 mV | 1.6 mV | -6.1 mV | extracted | levels |
+| TIA input minus output common mode over codes, largest magnitude | within 20 mV | -2.7 mV | 1.6 mV | -6.1 mV | extracted | levels |
 | mixer switch Ron over codes | at most 30 ohm | 11.8 ohm | 19.9 ohm | 9.2 ohm | extracted | levels |
-| comparator offset sigma, 20 seeds | at most 1.5 mV | 0.58 mV | | | extracted | comparator |
+| comparator offset sigma, 20 seeds | at most 1.5 mV | 0.65 mV | | | extracted | comparator |
 | MIM drawn in kasrx_tia | at most 57,692 um2 | 57,320.72 um2 | | | layout | rules |
 | LU.b and wide-line spacing violations in the three cells | 0 | 0 and 0 | | | layout | rules |
+| worst capacitance mismatch between the halves of a differential pair in the three drawn cells | at most 5 % | 3.22 % | | | layout | pairs |
 | setup and recovery slack of the routed SAR logic, 5 % derate | at least 0 ns | | 38.58 ns | 39.12 ns | routed | flow |
 | hold and removal slack of the routed SAR logic, 5 % derate | at least 0 ns | | 0.366 ns | 0.096 ns | routed | flow |
 | detailed-route violations of the SAR logic | 0 | 0 | | | routed | flow |
-| comparator systematic offset, both polarities, no mismatch | at most 0.5 mV | 0.055 mV | 0.215 mV | 0.187 mV | extracted | core_comparator |
+| comparator systematic offset, both polarities, no mismatch | at most 0.5 mV | 0.130 mV | 0.112 mV | 0.116 mV | extracted | core_comparator |
 | DAC differential nonlinearity, codes 0 to 63 | at most 0.5 LSB | 0.016 LSB | 0.025 LSB | 0.012 LSB | extracted | core_dac |
 | pole of the extracted TIA alone, 258 ohm across its inputs | 1 to 2 MHz | 1.45 MHz | 1.49 MHz | 1.58 MHz | extracted | core_tia |
-| model conversion gain | | 44.83 dB | 42.59 dB | 45.81 dB | model | rx |
-| model conversion gain against the transistors, magnitude | at most 1 dB | 0.58 dB | 0.48 dB | 0.68 dB | model | rx |
-| model LNA transconductance | | 62.30 mS | 62.41 mS | 62.07 mS | model | rx |
-| failed checks of the SAR bench, 118 calibrations around the model (2 tolerated) | 0 | 0 | | | model | sar |
+| model conversion gain | | 44.85 dB | 42.53 dB | 45.77 dB | model | rx |
+| model conversion gain against the transistors, magnitude | at most 1 dB | 0.73 dB | 0.52 dB | 0.77 dB | model | rx |
+| model LNA transconductance | | 62.19 mS | 62.26 mS | 62.00 mS | model | rx |
+| failed checks of the SAR bench, 118 calibrations and 10 calibration sequences around the model (2 tolerated) | 0 | 0 | | | model | sar |
 | SAR output bits unknown after reset | 0 | 0 | | | model | sar |
 
 The last three measured rows are those of signoff/core.toml, which also ran DRC in the kit's
 KLayout deck (no error), LVS with netgen (kasrx_tia, kasrx_comparator and kasrx_dac match) and
-the extraction; its verdict was SIGNOFF PASS. The drawn cells measure 124,871 um2 (kasrx_tia),
-9,380 um2 (kasrx_dac) and 2,339 um2 (kasrx_comparator). The verdict of signoff/kasrx.toml was
-SIGNOFF PASS. The baseband output at -50 dBm was 135, 106 and 153 mV differential at typ, slow
-and fast. The planted faults were caught: coil_swap on s11 (-4.89 to -4.60 dB), miller_half on
-tia_phase_margin (41.85 to 44.93 deg, 0.07 deg inside the limit at the closest corner),
-sar_polarity on logic_bench (107 failed checks) and, in signoff/core.toml, latch_detour on the
-comparator's systematic offset (4.30 to 7.63 mV).
+the extraction; its verdict was SIGNOFF PASS. The verdict of signoff/kasrx.toml was @KASRX_VERDICT@.
+The baseband output at -50 dBm was 132, 104 and 149 mV differential at typ, slow and fast.
+@FAULTS@
+
+Every differential pair of the drawn cells is held to 5 % of its total extracted wiring
+capacitance by the pairs bench (benches/pairs.tcl), which also prints the largest difference in
+coupling to a mirrored neighbour (13.2 fF, TIA outn and outp to pc, on the pending list). The
+comparator's clock now runs outside its input channel behind supply shields, with inp and inn over
+the same span.
+
+The two lna::wake rows come from the routine as committed, run by hand on the CI run's netlists at
+each corner after the run: the run itself printed 2.5 ns, the end of a window that straddled the
+edge, which the routine no longer counts. The LNA figures with lna_on high were compared by hand at typ on the schematic with the cascode
+gate tied to vdd as before: Gm 62.19 against 62.30 mS, the quad's share 1.839 against 1.852, the
+LNA noise factor 1.539 against 1.535 and S11 at 2.44 GHz -15.53 against -15.40 dB, so the mute
+costs about 0.07 dB of gain (Design failures, Coils and LNA).
 
 The flow bench runs OpenROAD-flow-scripts on rtl/sar.sv with flow/sar.mk and the 50 ns
 clock of flow/sar.sdc, repairing at the slow and fast Liberty corners (slow 1.08 V and 125 C,
@@ -101,15 +118,13 @@ repair, which is given 0.1 ns beyond the SDC.
 
 The NF is an estimate: ngspice has no periodic noise analysis, so the LNA's .noise at 2.44 GHz and
 the baseband .noise at 1 MHz, terminated by the measured R_bb, are combined through the measured
-conversion gain and referred to the source EMF.
+conversion gain and referred to the source EMF. Noise that the switching quad folds to baseband from around the
+LO harmonics (3, 5, 7 and more times 2.440 GHz) is not in the estimate.
 
-The model's running residual was compared once with a transistor run at typ and two fixed
-seeds. One seed agreed; the other moved by -6.1 mV when the LO started, an offset that neither
-the model nor the parked calibration sees (datasheet, Calibration sweep). make cal-sweep gives a
-running residual of up to 11.35 mV over 200 draws at ss, wcs, 85 C and 1.08 V without that part.
+@SWEEP_TEXT@
 
 Each block's shortest bench was also run once at the four crossings of the ranges, on the
-schematic, by `make crossings`; the channel pole, the first-stage common-mode loop, the DAC LSB
+schematic, by `make crossings`, on the core before the LNA mute and the layout repairs; the channel pole, the first-stage common-mode loop, the DAC LSB
 and range and the switch Ron miss there, and those misses are on the pending list. The record
 is in Crossings of the ranges, which also compares the channel pole from a two-tone transient
 (1.485 MHz) with the tia bench's (1.483 MHz).
@@ -171,8 +186,10 @@ check failed cases that stay in as listed misses, printed by the bench and kept 
 the two tolerated calibrations, and a copy of the SAR whose reset is low from time zero, whose
 nine outputs stay unknown until the first clock edge because RTL simulation resets on the falling
 edge. The flow bench runs the stock
-OpenROAD flow on the same RTL. The planted logic fault (tests/faults/sar_polarity.patch) decides
-bit 2 on the inverted comparator output.
+OpenROAD flow on the same RTL. The planted logic faults are tests/faults/sar_polarity.patch, which
+decides bit 2 on the inverted comparator output, and tests/faults/search_once.patch, which makes
+the last flop of the cal_en edge detector hold itself, so only the first cal_en after reset starts
+a search and the running search never runs.
 
 ## Set-up
 
@@ -210,7 +227,7 @@ Other targets:
 | make corners | the locked corners and the fixed-seed mismatch runs, then the results table |
 | make crossings | each block's shortest bench at the four crossings of the ranges (crossings/kasrx_crossings.toml), kept out of CI |
 | make two-tone | the channel pole from a two-tone transient with the LO running, at typ (crossings/kasrx_two_tone.toml), kept out of CI |
-| make cal-sweep | the model's parameters at typ and at ss, wcs, 85 C and 1.08 V and 20 fixed-seed offset samples at each (crossings/kasrx_cal_sweep.toml), then 200 draws through the model at each (benches/cal_sweep.tcl), written to doc/cal_sweep.csv, .rst and .png; kept out of CI, about 10 minutes on 8 cores |
+| make cal-sweep | the model's parameters at typ and at ss, wcs, 85 C and 1.08 V, 20 fixed-seed offset samples and 20 short runs of offset_running (the parked search and 0.5 us of running LO) at each, the whole offset_running sequence on 5 of those seeds at each (crossings/kasrx_cal_sweep.toml), then 200 draws through the model at each, each running the whole calibration sequence (benches/cal_sweep.tcl), written to doc/cal_sweep.csv, doc/cal_sweep_seeds.csv, .rst and .png; kept out of CI, about an hour on 8 cores |
 | make datasheet | doc/datasheet.rst, doc/s11.png and doc/baseband.png from the last signoff run of signoff/kasrx.toml, which it runs first where there is none (doc/datasheet.py fills doc/datasheet.in) |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, builds everything from source, runs
@@ -270,9 +287,10 @@ the 8 cores, so the CPU seconds carry some of that load.
 With the parked part taken out (46.6 s to 4 us for the landed deck, 23.8 s for the kept
 settings), a microsecond of running LO cost 22.9 CPU-min before and 7.2 CPU-min after, 3.2 times
 less. Against the landed run the kept settings moved the gain by -0.09 dB, the supply current by
-0.04 % and the running offset by 0.07 mV. The R_bb transient now also integrates trapezoidally at
-reltol 3e-4 with steps from the truncation error, in place of 10 ps steps by gear: 264.2 ohm
-against 259.9 ohm at typ (1.7 %) in about half the time. The offset deck's parked transient at
+0.04 % and the running offset by 0.07 mV. The R_bb transient keeps its 10 ps steps by gear: on
+the landed circuit trapezoidal integration at reltol 3e-4 read 264.2 ohm against 259.9 ohm
+(1.7 %) in half the time, but on the present circuit it read 231.3 ohm and at reltol 1e-4
+254.3 ohm, where the 10 ps gear run read 281.4 ohm (Design failures). The offset deck's parked transient at
 the same settings gave the residuals of two seeds and the forced case at slow within 0.1 uV of the
 gear run in a third of its time. A fifth of the landed cost was not reached: every setting
 cheaper than the kept one missed the landed gain by more than 0.1 dB or the running offset by
