@@ -23,7 +23,8 @@ CORNERS = ["typ", "slow", "fast"]
 SOURCES = {
     "rx": "extracted", "s11": "extracted", "offset": "extracted", "tia": "extracted",
     "startup": "extracted", "dac": "extracted", "levels": "extracted", "comparator": "extracted",
-    "coils": "schematic", "rules": "layout", "sar": "model", "flow": "routed logic",
+    "offset_running": "extracted", "coils": "schematic", "rules": "layout", "pairs": "layout",
+    "sar": "model", "flow": "routed logic",
 }
 
 MODEL_FIGURES = [
@@ -42,6 +43,7 @@ MODEL_FIGURES = [
     ("comparator offset", "model_comp_offset_mv", "mV"),
     ("running offset, model", "model_residual_running_mv", "mV"),
     ("running offset, transistors", "running_offset_mv", "mV"),
+    ("output shift at the LO start, transistors", "lo_shift_mv", "mV"),
 ]
 
 

@@ -8,11 +8,12 @@ inductively degenerated cascode LNA with hexagonal spiral gate, source and load 
 passive switching quad through a coupling capacitor. The quad commutates the LNA current into the
 virtual ground of a fully differential two-stage Miller TIA, whose outputs are the baseband
 outputs. A 6-bit SAR search, a StrongARM comparator and a signed current DAC at the TIA inputs
-trim the output offset at start-up, with the LO parked.
+trim the output offset at start-up, first with the LO parked and then with the LO running and
+the LNA muted.
 
-The figures below are from the .ci/run of a clean clone of commit aa2464a, started 21:23 UTC on
-2026-12-25 on 8 cores, finished 2026-12-25 22:20 UTC, whose verdict was PASS. No row judged by
-signoff is on the pending list.
+The figures below are from the signoff run of signoff/kasrx.toml on commit c983d2d with uncommitted
+changes, finished 2026-12-26 06:30 UTC, whose verdict was PASS. No row judged by signoff is on the
+pending list.
 
 Ports
 -----
@@ -25,6 +26,8 @@ rfin       in         antenna pin, 50 ohm; carries the LNA gate bias through the
 lop, lon   in         LO, complementary square waves at 50 % duty, 0 V to vdd, each through
                       50 ohm; both low parks the LO
 lo_on      in         high while the LO runs; low connects the R_bb replica across the TIA inputs
+lna_on     in         high while the LNA amplifies; low turns its cascode off for the running
+                      search
 iref       in         10 uA reference current into the bias block
 clk        in         20 MHz calibration clock
 rst_n      in         asynchronous reset of the calibration logic, active low
@@ -42,7 +45,7 @@ condition              range
 =====================  =========================================================================
 supply                 1.08 V to 1.32 V
 temperature            -40 C to 85 C
-LO                     2.440 GHz, 30 ps edges, parked (both low) during calibration
+LO                     2.440 GHz, 30 ps edges, parked (both low) during the parked search
 input                  2.441 GHz at -50 dBm available from 50 ohm in the gain figures
 baseband load          2 pF on each output
 =====================  =========================================================================
@@ -54,19 +57,22 @@ fast process, 1.08 V and 85 C.
 Calibration
 -----------
 
-cal_en is raised with the LO parked and lo_on low, so the R_bb replica gives the parked TIA the
-noise gain that it will have with the LO running. After a two-flop synchroniser the SAR starts
-from the mid code with a half-LSB unit on, allows nine clock cycles for the TIA to settle after
-each trial code and strobes the comparator on the tenth. cal_done rises 63 cycles after cal_en.
-The LO is then started and lo_on raised.
+The calibration runs twice. cal_en is first raised with the LO parked, lo_on low and lna_on low,
+so the R_bb replica gives the parked TIA about the noise gain that it will have with the LO
+running. After a two-flop synchroniser the SAR starts from the mid code with a half-LSB unit on,
+allows nine clock cycles for the TIA to settle after each trial code and strobes the comparator
+on the tenth; cal_done rises 63 cycles after cal_en. The LO is then started and lo_on raised.
+0.5 us later cal_en is lowered and raised again, and the same search trims the offset that the
+receiver has with the LO running, with lna_on still low. lna_on then rises and the code is held.
 
-The calibration does not cover offsets that need the LO running. LO self-mixing (LO leakage that
-reaches the LNA or the quad input and is mixed down to DC) is not present while the LO is parked,
-so it stays in the running output and must be removed by a later calibration with the LO running.
-Mismatch can add such an offset too: one of two seeds at typ moved by -6.1 mV when the LO
-started, which the parked calibration did not see (Calibration sweep).
-The replica tracks R_bb only as far as rsil tracks the commutated capacitance, so the running
-residual also holds the replica's tracking error times the untrimmed OTA offset.
+The running search is there because rfp (behind the coupling capacitor) and rfn float at DC, so
+each switch pair pumps charge between inp and inn once the LO runs. A length mismatch of the
+switches turns that into an output offset that only the running LO shows (lo_shift_mv, the
+output's change at the LO start). With the LNA muted by its cascode gate, the LO leakage at
+lna_out still sees the load coil and the drain capacitance, so self-mixing through lna_out is
+trimmed as well. Leakage that leaves through the antenna pin and returns through the LNA is not
+present while the LNA is muted, and stays in the output; so does the part of the offset that
+changes when the LNA's current starts.
 
 A repeated calibration starts from the held code, and its first trial follows the jump to the
 mid code. With nine cycles of settling a decision can then go the wrong way where the offset lies
@@ -79,19 +85,19 @@ Results
 ======================  ===============================  ===========================  ====================  ==================  ======  =======================
 row                     limit                            typ                          slow                  fast                unit    source
 ======================  ===============================  ===========================  ====================  ==================  ======  =======================
-gain_typical            at least 28 dB                   44.25                                                                  dB      extracted
-conversion_gain         at least 28 dB                   44.25                        42.11                 45.14               dB      extracted
-s11                     at most -10 dB                   -14.99                       -15.64                -14.85              dB      extracted
-nf_dsb                  at most 7 dB                     4.29                         3.93                  4.68                dB      extracted
-residual_offset         at most 12 mV                                                 3.31 (worst of 20)    2.35 (worst of 20)  mV      extracted
+gain_typical            at least 28 dB                   44.12                                                                  dB      extracted
+conversion_gain         at least 28 dB                   44.12                        42.01                 45.01               dB      extracted
+s11                     at most -10 dB                   -15.13                       -15.70                -15.06              dB      extracted
+nf_dsb                  at most 7 dB                     4.14                         3.95                  4.68                dB      extracted
+residual_offset         at most 12 mV                                                 3.18 (worst of 20)    2.29 (worst of 20)  mV      extracted
 cal_cycles              at most 64 cycles                63                           63                    63                  cycles  extracted
-supply_current          at most 11 mA                    4.48                                                                   mA      extracted
+supply_current          at most 11 mA                    4.49                                                                   mA      extracted
 coil_srf                at least 10 GHz                  10.46                        10.46                 10.46               GHz     schematic
-channel_pole            at least 1 MHz, at most 2 MHz    1.46                         1.51                  1.55                MHz     extracted
-tia_phase_margin        at least 45 deg                  58.52                        59.96                 59.18               deg     extracted
-cmfb_phase_margin       at least 45 deg                  58.68                        61.88                 57.79               deg     extracted
+channel_pole            at least 1 MHz, at most 2 MHz    1.47                         1.52                  1.56                MHz     extracted
+tia_phase_margin        at least 45 deg                  58.54                        59.98                 59.21               deg     extracted
+cmfb_phase_margin       at least 45 deg                  57.01                        60.36                 55.96               deg     extracted
 startup                 at most 5 us                     0.77                         0.735                 0.775               us      extracted
-model_agreement         at most 1 dB                     0.584                        0.48                  0.678               dB      model against extracted
+model_agreement         at most 1 dB                     0.727                        0.52                  0.767               dB      model against extracted
 logic_bench             at most 0                        0                                                                      count   model
 logic_reset             at most 0                        0                                                                      count   model
 logic_setup_slack       at least 0 ns                    38.58                                                                  ns      routed logic
@@ -100,16 +106,25 @@ logic_route_violations  at most 0                        0                      
 dac_lsb                 at least 2.7 mV, at most 3.3 mV  3.23                         2.84                  3.25                mV      extracted
 dac_range_low           at least 86.4 mV                 103.4                        90.88                 103.8               mV      extracted
 dac_range_high          at least 83.7 mV                 100.2                        88.09                 100.6               mV      extracted
-dac_return              at least -20 mV, at most 20 mV   -2.69                        1.63                  -6.12               mV      extracted
+dac_return              at least -20 mV, at most 20 mV   -2.70                        1.63                  -6.14               mV      extracted
 switch_ron              at most 30 ohm                   11.78                        19.92                 9.23                ohm     extracted
-comparator_offset       at most 1.5 mV                   0.577 (sigma of 20 samples)                                            mV      extracted
+comparator_offset       at most 1.5 mV                   0.654 (sigma of 20 samples)                                            mV      extracted
 offset_forced           at most 12 mV                    1.38                         1.10                  1.67                mV      extracted
-first_cm_phase_margin   at least 45 deg                  107.3                        120.4                 109.2               deg     extracted
+running_residual        at least -6 mV, at most 6 mV     -0.000178                    0.0154                0.0118              mV      extracted
+offset_running          at most 6 mV                     1.62 (worst of 2)                                                      mV      extracted
+first_cm_phase_margin   at least 45 deg                  107.3                        120.0                 109.2               deg     extracted
 tia_mim_area            at most 57692 um2                57,321                       57,321                57,321              um2     layout
 lub_violations          at most 0                        0                            0                     0                   count   layout
 wide_space_violations   at most 0                        0                            0                     0                   count   layout
-s11_mismatch            at most -10 dB                                                -15.13 (worst of 20)                      dB      extracted
+pair_mismatch           at most 5 %                      3.22                         3.22                  3.22                %       layout
+s11_mismatch            at most -10 dB                                                -15.18 (worst of 20)                      dB      extracted
 ======================  ===============================  ===========================  ====================  ==================  ======  =======================
+
+The nf_dsb row is an estimate. ngspice has no periodic noise analysis, so the LNA's .noise at
+2.44 GHz and the baseband .noise at 1 MHz, with the TIA inputs terminated by the measured R_bb,
+are combined through the measured conversion gain and referred to the source EMF. Noise that the
+switching quad folds to baseband from around the LO harmonics (3, 5, 7 and more times 2.440 GHz)
+is not in the estimate.
 
 Real-number model
 -----------------
@@ -125,25 +140,26 @@ its measured offset. The rx bench measures every parameter on the blocks at its 
 seed, runs the model around rtl/sar.sv in Icarus on the same timeline and compares its gain with
 the transistors'.
 
-===================================  =======  =======  =======  ====
-figure                               typ      slow     fast     unit
-===================================  =======  =======  =======  ====
-transistor conversion gain           44.25    42.11    45.14    dB
-model conversion gain                44.83    42.59    45.81    dB
-model minus transistors, magnitude   0.584    0.48     0.678    dB
-LNA transconductance Gm              62.30    62.41    62.07    mS
-quad current share d                 1.85     1.57     2.09
-transimpedance ZT at dc              2,874    2,585    2,805    ohm
-channel pole                         1.46     1.52     1.56     MHz
-noise gain, parked                   1.00     1.00     1.00
-noise gain, parked with the replica  24.69    22.75    25.07
-noise gain, LO running               25.54    22.43    28.52
-DAC LSB (bit 5 over 32)              3.23     2.84     3.24     mV
-half-LSB unit                        -1.62    -1.43    -1.63    mV
-comparator offset                    0.0128   0.215    -0.244   mV
-running offset, model                -0.189   -0.133   -0.149   mV
-running offset, transistors          -0.0413  -0.0349  -0.0232  mV
-===================================  =======  =======  =======  ====
+=========================================  =========  ======  ======  ====
+figure                                     typ        slow    fast    unit
+=========================================  =========  ======  ======  ====
+transistor conversion gain                 44.12      42.01   45.01   dB
+model conversion gain                      44.85      42.53   45.77   dB
+model minus transistors, magnitude         0.727      0.52    0.767   dB
+LNA transconductance Gm                    62.19      62.26   62.00   mS
+quad current share d                       1.84       1.56    2.07
+transimpedance ZT at dc                    2,896      2,588   2,814   ohm
+channel pole                               1.47       1.52    1.56    MHz
+noise gain, parked                         1.00       1.00    1.00
+noise gain, parked with the replica        24.69      22.75   25.07
+noise gain, LO running                     23.67      22.24   27.88
+DAC LSB (bit 5 over 32)                    3.23       2.84    3.24    mV
+half-LSB unit                              -1.62      -1.43   -1.63   mV
+comparator offset                          -0.136     -0.118  -0.121  mV
+running offset, model                      -0.18      -0.131  -0.145  mV
+running offset, transistors                -0.000178  0.0154  0.0118  mV
+output shift at the LO start, transistors  -0.152     -0.237  -0.556  mV
+=========================================  =========  ======  ======  ====
 
 The model reads 0.5 to 0.7 dB above the transistors. d is taken with one switch pair held on,
 where the quad presents the TIA's input capacitance at 2.44 GHz; with the LO running it presents
@@ -156,9 +172,14 @@ Calibration sweep
 `make cal-sweep` draws 200 dies through the model at typ and at ss, wcs, 85 C and 1.08 V. The
 nominal parameters come from the block runs at each corner, the spread of the OTA offset, the
 mid-code output, the comparator offset and each DAC step from 20 fixed-seed transistor samples,
-and the mid-code offset is swept across one LSB over the draws. Each draw calibrates with the LO
-parked and then runs the LO. A draw is over the limit where its residual exceeds the
-specification's 12 mV.
+and the mid-code offset is swept across one LSB over the draws. The LO-induced offset is drawn
+per die with the spread of lo_shift_mv over 20 fixed seeds of offset_running's short run (the
+parked search, then 0.5 us of running LO), less in variance the part that the OTA offset gives
+through the change of noise gain, which the model already has. Each draw runs the whole sequence
+and is read after the parked search, 0.5 us after the LO starts with the LNA muted, and with the
+LNA on after the running search. A draw is over the limit where its residual exceeds the
+specification's 12 mV. Five of the 20 seeds also ran the whole sequence on transistors, and
+their residuals are given seed by seed.
 
 .. written by benches/cal_sweep.tcl (make cal-sweep at commit 8fb5acc, 2026-12-25 21:20 UTC)
 
@@ -175,27 +196,6 @@ Spread drawn from 20 fixed-seed samples of the offsets bench, one sigma in mV:
 - ss_wcs_hot: OTA offset 0.394, comparator offset 0.564, mid-code output 0.825
 
 .. image:: cal_sweep.png
-
-The running residual of the model was compared once with the transistors, at typ with two
-fixed seeds, by `signoff sim signoff/kasrx.toml rx --corner typ --samples 2` (started 20:52 UTC
-on 2026-12-25 on the working tree that became commit 50da988, 39 minutes). Each run calibrates
-with the LO parked and then runs the LO; the model ran with the parameters that its own seed's
-block runs measured. The parked residual of the transistors is read from the run's waveform as
-the mean of bbp - bbn over 3.6 us to 3.95 us, before the LO starts.
-
-====  ==========================  ===================  ===========================  ====================
-seed  parked, transistors (mV)    parked, model (mV)   running, transistors (mV)    running, model (mV)
-====  ==========================  ===================  ===========================  ====================
-1     0.03                        1.93                 -6.10                        1.98
-2     1.04                        0.31                 0.66                         0.35
-====  ==========================  ===================  ===========================  ====================
-
-Every parked residual lies within 0.6 LSB of zero. Seed 2 agrees with the LO running. Seed 1
-does not: its transistors move by -6.1 mV when the LO starts, where the model moves by 0.05 mV.
-The model has no offset that appears only with the LO running, and the parked calibration does
-not see one either. Mismatched charge injection and LO feedthrough of the switches would give
-such an offset, but this run does not show its source. The running residuals of the sweep leave
-that part out, and two seeds cannot give its spread.
 
 Plots
 -----

@@ -194,7 +194,7 @@ run's logs before the plan changed. The numbering goes on from the table above.
        the layout script.
      - Half the Miller area read 41.85 to 44.93 deg over typ, slow and fast (CI run of 95319a2),
        a catch by only 0.07 deg at the closest corner. Fault miller_zero_tenth on
-       tia_phase_margin (signoff/kasrx.toml): @MILLER@; the running state keeps 69 deg or more,
+       tia_phase_margin (signoff/kasrx.toml): 20.54 to 21.49 deg over typ, slow and fast against at least 45 deg (CI run of c983d2d); the running state keeps 69 deg or more,
        so the R_bb transient completes.
    * - 19
      - The source coil at half its inductance moves S11 only to about -10 dB, and the model takes
@@ -331,7 +331,8 @@ no covering run yet; their misses stay on signoff/pending.
        keeps its 10 ps steps, as its figure moved 10 % with the integration settings.
      - rx at typ on the landed deck and circuit: 22.9 CPU-min per microsecond of running LO before
        and 7.2 after, with the gain 0.09 dB, the current 0.04 % and the running offset 0.07 mV
-       from the landed run (CPU section of the README); the whole CI run @CI32@.
+       from the landed run (CPU section of the README); the whole CI run of c983d2d took 324.5 CPU-min and 104.1 minutes, sharing the machine with make
+       cal-sweep, against the budget of 200 CPU-min (signoff/pending).
    * - 33
      - With Rf trimmed the DAC step follows 1/Cf: the fast corner's LSB becomes 3.43 mV and fails
        dac_lsb.

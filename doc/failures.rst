@@ -224,6 +224,17 @@ R_bb moved with the integration settings
    10 ps gear steps are kept and the spread is listed on signoff/pending until a converged setting
    is shown.
 
+Window past the end of the written data
+   The first whole runs of offset_running and rx stopped their transients at the end of their
+   last window, computed in floating point as 8.500000000000002 us, while wrdata wrote the last
+   time as 8.5000000000e-06, so the window lay past the data and both benches failed after their
+   transients. The sequence now runs 2 ns past its last window.
+
+Datasheet without a source for the new benches
+   The CI run of c983d2d ended SIGNOFF PASS on both configurations but failed in make datasheet,
+   which names the netlist of every bench it tabulates and had no entry for offset_running and
+   pairs. Both were added; the baseband plot reads the sequence's waveform.
+
 Common-mode lift read as a signed maximum
    The levels deck took the largest signed common-mode lift over the codes, so a negative lift at
    one code was hidden and an all-negative set printed its smallest magnitude (-2.692 mV at typ

@@ -91,9 +91,12 @@ of R_bb, the neighbours of the drawn pairs and the listed misses of the SAR benc
 
 The last three measured rows are those of signoff/core.toml, which also ran DRC in the kit's
 KLayout deck (no error), LVS with netgen (kasrx_tia, kasrx_comparator and kasrx_dac match) and
-the extraction; its verdict was SIGNOFF PASS. The verdict of signoff/kasrx.toml was @KASRX_VERDICT@.
+the extraction; its verdict was SIGNOFF PASS. The verdict of signoff/kasrx.toml was SIGNOFF PASS.
 The baseband output at -50 dBm was 132, 104 and 149 mV differential at typ, slow and fast.
-@FAULTS@
+The planted faults were caught: coil_swap on s11 (-4.94 to -4.64 dB), miller_zero_tenth on
+tia_phase_margin (20.54 to 21.49 deg), sar_polarity on logic_bench (135 failed checks),
+search_once on logic_bench (223 failed checks) and, in signoff/core.toml, latch_detour on the
+comparator's systematic offset (4.46 to 8.45 mV).
 
 Every differential pair of the drawn cells is held to 5 % of its total extracted wiring
 capacitance by the pairs bench (benches/pairs.tcl), which also prints the largest difference in
@@ -296,4 +299,15 @@ gear run in a third of its time. A fifth of the landed cost was not reached: eve
 cheaper than the kept one missed the landed gain by more than 0.1 dB or the running offset by
 more than 0.1 mV.
 
-@CI_CPU@
+The CI run of the Results section (clean clone of c983d2d, `time bash .ci/run` with an empty HOME)
+took 104.1 minutes of wall-clock time on 8 cores and 324.5 minutes of CPU time (321.6 user and
+2.9 system). For all but its last minutes it shared the machine with the runs of make cal-sweep,
+up to eighteen simulations on the 8 cores, which lengthened the wall-clock time and inflated the
+CPU seconds of each job: the rx transient at typ took 3,432 CPU-s there, against 2,305 CPU-s in a
+run of the same deck earlier in this work with fewer jobs beside it. The 200 CPU-min budget that
+lets a two-core machine land the run within 120 minutes was missed, and so was the 30 minutes a
+corner set for rx: its three transients took 55 to 57 minutes of CPU each in that run, and each
+rx bench 69 to 71 minutes of wall-clock time. The two offset_running transients took 45 and 47 CPU-min
+and the signoff spec group 72 minutes of wall-clock time; the faults reran their rows in 28
+minutes, most of it miller_zero_tenth's tia bench. These misses are on the pending list. The
+specification aims CI at 30 minutes; this run missed that aim too.
