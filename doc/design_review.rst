@@ -250,7 +250,10 @@ no covering run yet; their misses stay on signoff/pending.
        running offset read -0.0002, 0.015 and 0.012 mV at typ, slow and fast after the running
        search, and at typ seeds 1 and 2 moved -3.04 and +4.14 mV when the LO started and read
        0.32 and 1.62 mV after both searches with the LNA on (the second search moved each code by
-       one LSB). @SWEEP21@
+       one LSB). make cal-sweep for c983d2d: lo_shift_mv over 20 seeds had a sigma of
+       6.5 mV at typ and 6.3 mV at ss, wcs, 85 C, 1.08 V (largest 14.8 mV); the whole sequence on
+       five seeds at each ended within 3.90 mV; over 200 model draws the running residual reached
+       24.6 and 27.6 mV before the running search and 4.46 and 5.21 mV after it.
    * - 22
      - The outputs sit at 0.30 V with the second-stage gate at 0.49 V, so each output falls only
        about 0.15 V and the in-band 1 dB compression is near -45 dBm.

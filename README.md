@@ -124,7 +124,18 @@ the baseband .noise at 1 MHz, terminated by the measured R_bb, are combined thro
 conversion gain and referred to the source EMF. Noise that the switching quad folds to baseband from around the
 LO harmonics (3, 5, 7 and more times 2.440 GHz) is not in the estimate.
 
-@SWEEP_TEXT@
+make cal-sweep was made for commit c983d2d in a clean clone by running its steps by hand, because
+the first start shared the machine with the CI run and its whole sequences would have passed their
+time-outs: the offsets bench from the first start, the model bench, 20 short runs of offset_running
+at each condition and its whole sequence on seeds 1 to 5 at each, from 05:20 to 06:53 UTC on
+2026-12-26, then benches/cal_sweep.tcl. Beside the CI run its transients took 739 CPU-min; with
+the machine to itself the same runs would take about 510 CPU-min, a little over an hour on 8
+cores, as the whole sequences take about 32 CPU-min each. On transistors the output moved by up to
+14.8 mV when the LO started (6.5 mV sigma at typ, 6.3 mV at ss, wcs, 85 C, 1.08 V), and the ten
+whole sequences ended within 3.90 mV with the LNA on. Through the model, 200 draws at each
+condition read at most 3.80 and 5.43 mV parked, 24.6 and 27.6 mV with the LO running before the
+running search (14 and 8 draws over the specification's 12 mV), and 4.46 and 5.21 mV after it
+(datasheet, Calibration sweep; doc/cal_sweep.rst).
 
 Each block's shortest bench was also run once at the four crossings of the ranges, on the
 schematic, by `make crossings`, on the core before the LNA mute and the layout repairs; the channel pole, the first-stage common-mode loop, the DAC LSB
@@ -205,9 +216,9 @@ or newer for the datasheet and the sweep record, a Python with the klayout modul
 (for the rule script and the layout plot), and the IHP SG13G2 PDK under $PDK_ROOT (default
 /opt/pdk).
 
-The main job, the whole receiver at 27 C and 1.2 V (calibration with the LO parked, then a
-2.441 GHz tone at -50 dBm available from 50 ohm against a 2.440 GHz LO, the 1 MHz output measured
-over 1 us after 0.5 us), on the extracted core:
+The main job, the whole receiver at 27 C and 1.2 V (the parked search, the LO start, the running
+search with the LNA muted, then with the LNA on a 2.441 GHz tone at -50 dBm available from 50 ohm
+against a 2.440 GHz LO, the 1 MHz output measured over 1 us after 0.5 us), on the extracted core:
 
     make typ
 
