@@ -260,8 +260,8 @@ S11 over 2.40 to 2.48 GHz at each corner:
 
 .. image:: s11.png
 
-Baseband output at typ: the calibration with the LO parked, then the 1 MHz output with the LO
-running and a -50 dBm tone:
+Baseband output at typ: the parked search, the running search with the LO running and the LNA
+muted, then the 1 MHz output with the LNA on and a -50 dBm tone:
 
 .. image:: baseband.png
 

@@ -184,7 +184,8 @@ run's logs before the plan changed. The numbering goes on from the table above.
      - rx at every corner. make cal-sweep on a clean clone of 8fb5acc: at ss, wcs, 85 C and
        1.08 V the replica read 405.9 ohm against an R_bb of 293.9 ohm, and over 200 draws the
        running residual reached 11.35 mV (sigma 3.55 mV) against 5.58 mV parked (sigma 1.54 mV);
-       at typ 3.86 mV against 3.93 mV (Calibration sweep in the datasheet).
+       at typ 3.86 mV against 3.93 mV. The running search now trims that part as well: the sweep
+       of c983d2d reads at most 5.21 mV at that condition after it (row 21).
    * - 18
      - Miller capacitors at a tenth would make the TIA oscillate in the R_bb transient, which
        ends in a crash, and a crash is no catch.
