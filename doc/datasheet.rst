@@ -11,9 +11,8 @@ outputs. A 6-bit SAR search, a StrongARM comparator and a signed current DAC at 
 trim the output offset at start-up, first with the LO parked and then with the LO running and
 the LNA muted.
 
-The figures below are from the signoff run of signoff/kasrx.toml on commit c983d2d with uncommitted
-changes, finished 2026-12-26 06:30 UTC, whose verdict was PASS. No row judged by signoff is on the
-pending list.
+The figures below are from the signoff run of signoff/kasrx.toml on commit 680beaf, finished
+2026-12-26 09:10 UTC, whose verdict was PASS. No row judged by signoff is on the pending list.
 
 Ports
 -----

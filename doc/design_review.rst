@@ -335,8 +335,9 @@ no covering run yet; their misses stay on signoff/pending.
        keeps its 10 ps steps, as its figure moved 10 % with the integration settings.
      - rx at typ on the landed deck and circuit: 22.9 CPU-min per microsecond of running LO before
        and 7.2 after, with the gain 0.09 dB, the current 0.04 % and the running offset 0.07 mV
-       from the landed run (CPU section of the README); the whole CI run of c983d2d took 324.5 CPU-min and 104.1 minutes, sharing the machine with make
-       cal-sweep, against the budget of 200 CPU-min (signoff/pending).
+       from the landed run (CPU section of the README); the whole CI run of 680beaf took 304.0 CPU-min and 66.0 minutes with nothing else on the
+       machine, against the budget of 200 CPU-min, of which the rx and offset_running sequences took
+       181.7 (signoff/pending).
    * - 33
      - With Rf trimmed the DAC step follows 1/Cf: the fast corner's LSB becomes 3.43 mV and fails
        dac_lsb.
