@@ -37,9 +37,10 @@ cbbp bbp 0 2p
 cbbn bbn 0 2p
 cdone cal_done 0 10f
 
-* trapezoidal integration at reltol 3e-4, as in the receiver's sequence decks
-.options method=trap reltol=3e-4
-.tran 1n 5.3u 0 1n
+* trapezoidal integration at reltol 3e-4, as in the receiver's sequence decks; with the LO parked
+* the step may grow to 10 ns, which moved the residuals of two seeds by less than 1 uV
+.options method=trap reltol=3e-4 klu
+.tran 1n 5.3u 0 10n
 
 .control
 * the truncation tolerance of the circuit without the XSPICE bridges, which ngspice tightens

@@ -2,7 +2,7 @@
 
 namespace eval rbb {
     variable lo 2.440e9
-    variable probe 2e6
+    variable probe 4e6
 }
 
 # LO through 50 ohm, complementary, 50 % duty with 30 ps edges, running from start
@@ -22,7 +22,7 @@ proc rbb::lo_sources {start} {
 # The mixer's resistance depends on what the TIA inputs present at the LO harmonics, so it is
 # measured in place: a differential probe current into the TIA inputs, and 0 V sources between
 # mixer and TIA that read the share the mixer takes.
-proc rbb::measure {{amplitude 2e-6}} {
+proc rbb::measure {{amplitude 10e-6}} {
     variable probe
     set settle 0.25e-6
     set stop [expr {$settle + 1.0 / $probe}]
@@ -48,10 +48,11 @@ proc rbb::measure {{amplitude 2e-6}} {
         "cbbn bbn 0 2p" \
         "iprobe inn inp dc 0 sin(0 $amplitude $probe 0 0 0)" \
         "* KLU: the extracted coupling capacitors made the default solver's factoring the larger cost." \
-        "* The mixer's share of the probe current moved by 10 % with the integration settings, so the" \
-        "* landed 10 ps steps by gear are kept until a settled setting is found." \
-        ".options method=gear reltol=1e-4 klu" \
-        ".tran 10p $stop [expr {$settle - 2e-9}]" \
+        "* A 2 uA probe left the mixer's share within the integrator's error at the LO edges, so the" \
+        "* probe is 10 uA (about 30 mV a side at the outputs), and trapezoidal steps of at most 5 ps" \
+        "* read within 0.3 % of gear at reltol 3e-5 with 5 ps steps." \
+        ".options method=trap reltol=1e-4 klu" \
+        ".tran 5p $stop [expr {$settle - 2e-9}] 5p" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
