@@ -48,8 +48,8 @@ proc rbb::measure {{amplitude 10e-6}} {
         "cbbn bbn 0 2p" \
         "iprobe inn inp dc 0 sin(0 $amplitude $probe 0 0 0)" \
         "* KLU: the extracted coupling capacitors made the default solver's factoring the larger cost." \
-        "* A 2 uA probe left the mixer's share within the integrator's error at the LO edges, so the" \
-        "* probe is 10 uA (about 30 mV a side at the outputs), and trapezoidal steps of at most 5 ps" \
+        "* A 2 uA probe moved the inputs apart by only 0.1 mV and its reading followed the integrator," \
+        "* so the probe is 10 uA (about 25 mV a side at the outputs); trapezoidal steps of at most 5 ps" \
         "* read within 0.3 % of gear at reltol 3e-5 with 5 ps steps." \
         ".options method=trap reltol=1e-4 klu" \
         ".tran 5p $stop [expr {$settle - 2e-9}] 5p" \
