@@ -11,8 +11,8 @@ outputs. A 6-bit SAR search, a StrongARM comparator and a signed current DAC at 
 trim the output offset at start-up, first with the LO parked and then with the LO running and
 the LNA muted.
 
-The figures below are from the signoff run of signoff/kasrx.toml on commit 680beaf, finished
-2026-12-26 09:10 UTC, whose verdict was PASS. No row judged by signoff is on the pending list.
+The figures below are from the signoff run of signoff/kasrx.toml on commit ab2819a, finished
+2026-12-26 10:59 UTC, whose verdict was PASS. No row judged by signoff is on the pending list.
 
 Ports
 -----
@@ -87,16 +87,16 @@ row                     limit                            typ                    
 gain_typical            at least 28 dB                   44.12                                                                  dB      extracted
 conversion_gain         at least 28 dB                   44.12                        42.01                 45.01               dB      extracted
 s11                     at most -10 dB                   -15.13                       -15.70                -15.06              dB      extracted
-nf_dsb                  at most 7 dB                     4.14                         3.95                  4.68                dB      extracted
+nf_dsb                  at most 7 dB                     4.34                         3.97                  4.81                dB      extracted
 residual_offset         at most 12 mV                                                 3.18 (worst of 20)    2.29 (worst of 20)  mV      extracted
 cal_cycles              at most 64 cycles                63                           63                    63                  cycles  extracted
 supply_current          at most 11 mA                    4.49                                                                   mA      extracted
 coil_srf                at least 10 GHz                  10.46                        10.46                 10.46               GHz     schematic
-channel_pole            at least 1 MHz, at most 2 MHz    1.47                         1.52                  1.56                MHz     extracted
+channel_pole            at least 1 MHz, at most 2 MHz    1.46                         1.52                  1.55                MHz     extracted
 tia_phase_margin        at least 45 deg                  58.54                        59.98                 59.21               deg     extracted
 cmfb_phase_margin       at least 45 deg                  57.01                        60.36                 55.96               deg     extracted
 startup                 at most 5 us                     0.77                         0.735                 0.775               us      extracted
-model_agreement         at most 1 dB                     0.727                        0.52                  0.767               dB      model against extracted
+model_agreement         at most 1 dB                     0.637                        0.512                 0.697               dB      model against extracted
 logic_bench             at most 0                        0                                                                      count   model
 logic_reset             at most 0                        0                                                                      count   model
 logic_setup_slack       at least 0 ns                    38.58                                                                  ns      routed logic
@@ -143,19 +143,19 @@ the transistors'.
 figure                                     typ        slow    fast    unit
 =========================================  =========  ======  ======  ====
 transistor conversion gain                 44.12      42.01   45.01   dB
-model conversion gain                      44.85      42.53   45.77   dB
-model minus transistors, magnitude         0.727      0.52    0.767   dB
+model conversion gain                      44.76      42.52   45.70   dB
+model minus transistors, magnitude         0.637      0.512   0.697   dB
 LNA transconductance Gm                    62.19      62.26   62.00   mS
 quad current share d                       1.84       1.56    2.07
-transimpedance ZT at dc                    2,896      2,588   2,814   ohm
-channel pole                               1.47       1.52    1.56    MHz
+transimpedance ZT at dc                    2,875      2,586   2,797   ohm
+channel pole                               1.46       1.52    1.55    MHz
 noise gain, parked                         1.00       1.00    1.00
 noise gain, parked with the replica        24.69      22.75   25.07
-noise gain, LO running                     23.67      22.24   27.88
+noise gain, LO running                     25.46      22.39   29.14
 DAC LSB (bit 5 over 32)                    3.23       2.84    3.24    mV
 half-LSB unit                              -1.62      -1.43   -1.63   mV
 comparator offset                          -0.136     -0.118  -0.121  mV
-running offset, model                      -0.18      -0.131  -0.145  mV
+running offset, model                      -0.186     -0.131  -0.149  mV
 running offset, transistors                -0.000178  0.0154  0.0118  mV
 output shift at the LO start, transistors  -0.152     -0.237  -0.556  mV
 =========================================  =========  ======  ======  ====

@@ -220,9 +220,12 @@ R_bb moved with the integration settings
    running. On the landed circuit at typ, trapezoidal integration at reltol 3e-4 with steps from
    the truncation error read 264.2 ohm against 259.9 ohm with 10 ps steps by gear. On the circuit
    with the LNA mute and the repaired core it read 231.3 ohm, 254.3 ohm at reltol 1e-4, and the
-   10 ps gear run 281.4 ohm. A figure that moves 10 % with the integrator is not settled, so the
-   10 ps gear steps are kept and the spread is listed on signoff/pending until a converged setting
-   is shown.
+   10 ps gear run 281.4 ohm. A figure that moves 10 % with the integrator is not settled. The
+   2 uA probe moved the inputs apart by only 0.10 mV, and at the same 10 ps gear settings a
+   10 uA probe (0.58 mV) read 269.0 ohm. With the 10 uA probe, gear at reltol 3e-5 in 5 ps steps read 261.5 ohm and trapezoidal
+   integration at reltol 1e-4 in 5 ps steps 260.7 ohm, so the transient now uses the latter with
+   the probe at 4 MHz, which read the same (CPU section of the README). Convergence was shown at
+   typ only.
 
 Window past the end of the written data
    The first whole runs of offset_running and rx stopped their transients at the end of their

@@ -29,9 +29,9 @@ same LNA output.
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone of commit 680beaf, started at
-08:04 UTC on 2026-12-26 on 8 cores with nothing else running; the datasheet (doc/datasheet.rst) was
-made from the same run, and the earlier run of c983d2d gave the same figures. The corners are typ
+All figures below are from one run of `.ci/run` on a clean clone of commit ab2819a, started at
+09:55 UTC on 2026-12-26 on 8 cores with nothing else running; the datasheet (doc/datasheet.rst) was
+made from the same run. The corners are typ
 (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
 passives). The TIA, comparator and DAC are drawn (layout/core.tcl); wherever a bench simulates one
 of them it runs Magic's extraction of its layout, capacitance only, with each device's parallel
@@ -39,8 +39,9 @@ fingers merged into one instance (layout/fingers.py). Such figures are marked ex
 mixer, bias and coils have no layout, so signoff's own table says "on the schematic" for every row
 that includes them; figures marked schematic ran no drawn cell, and model figures come from the
 real-number model in Icarus. Every row of the specification and of the project's own was met;
-signoff/pending lists the misses of the crossings run, the CI time and CPU budgets, the settling
-of R_bb, the neighbours of the drawn pairs and the listed misses of the SAR bench.
+signoff/pending lists the misses of the crossings run, the CI time and CPU budgets, the
+convergence of R_bb at slow and fast, the neighbours of the drawn pairs, the listed misses of the
+SAR bench and the specification's later work not built yet (the Q channel and the LO divider).
 
 | row | limit | typ | slow | fast | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -48,7 +49,7 @@ of R_bb, the neighbours of the drawn pairs and the listed misses of the SAR benc
 | conversion gain from the source EMF | | 36.57 dB | 34.47 dB | 37.66 dB | extracted | rx |
 | S11 over 2.40 to 2.48 GHz | at most -10 dB | -15.13 dB | -15.70 dB | -15.06 dB | extracted | s11 |
 | S11, 20 fixed seeds at slow | at most -10 dB | | -17.07 to -15.18 dB | | extracted | s11 |
-| double-sideband NF at 1 MHz (estimate) | at most 7 dB (stretch 6 dB) | 4.14 dB | 3.95 dB | 4.68 dB | extracted | rx |
+| double-sideband NF at 1 MHz (estimate) | at most 7 dB (stretch 6 dB) | 4.34 dB | 3.97 dB | 4.81 dB | extracted | rx |
 | residual offset, 20 seeds at 1.08 V and 85 C, LO parked with the replica | at most 12 mV (stretch 6 mV) | | 3.18 mV, worst of 40 at slow and fast | | extracted | offset |
 | calibration cycles, parked search | at most 64 | 63 | 63 | 63 | extracted | offset |
 | residual offset with 16 LSB forced | at most 12 mV | 1.38 mV | 1.10 mV | 1.67 mV | extracted | offset |
@@ -61,12 +62,12 @@ of R_bb, the neighbours of the drawn pairs and the listed misses of the SAR benc
 | LNA current into the stand-in load at 2.44 GHz, muted against on (lna::wake) | | -66.6 dB | -66.9 dB | -66.4 dB | schematic | rx |
 | LNA within 1 % of its full current after lna_on rises, over 20.5 ns windows (lna::wake) | within 0.5 us | within 20.5 ns | within 20.5 ns | within 20.5 ns | schematic | rx |
 | lowest coil self-resonance | above 10 GHz | 10.46 GHz | 10.46 GHz | 10.46 GHz | schematic | coils |
-| channel pole | 1 to 2 MHz | 1.47 MHz | 1.52 MHz | 1.56 MHz | extracted | tia |
+| channel pole | 1 to 2 MHz | 1.46 MHz | 1.52 MHz | 1.55 MHz | extracted | tia |
 | TIA phase margin, lowest of LO running, parked and parked with lo_on high | at least 45 deg | 58.5 deg | 60.0 deg | 59.2 deg | extracted | tia |
 | CMFB phase margin | at least 45 deg | 57.0 deg | 60.4 deg | 56.0 deg | extracted | tia |
 | first-stage common-mode phase margin | at least 45 deg | 107.3 deg | 120.0 deg | 109.2 deg | extracted | tia |
 | start-up settling of the bias, the output common mode and the output difference, four starts | at most 5 us | 0.77 us | 0.74 us | 0.78 us | extracted | startup |
-| R_bb with the LO running (10 ps steps by gear) | | 281.4 ohm | 270.9 ohm | 241.3 ohm | extracted | rx |
+| R_bb with the LO running (10 uA probe at 4 MHz, trapezoidal, 5 ps steps) | | 260.7 ohm | 269.0 ohm | 230.5 ohm | extracted | rx |
 | R_bb replica in kasrx_tia | | 269.2 ohm | 264.6 ohm | 269.5 ohm | extracted | rx |
 | DAC LSB | 2.7 to 3.3 mV | 3.23 mV | 2.84 mV | 3.25 mV | extracted | dac |
 | DAC span, code 0 to -32 | at least 86.4 mV | 103.4 mV | 90.9 mV | 103.8 mV | extracted | dac |
@@ -83,8 +84,8 @@ of R_bb, the neighbours of the drawn pairs and the listed misses of the SAR benc
 | comparator systematic offset, both polarities, no mismatch | at most 0.5 mV | 0.130 mV | 0.112 mV | 0.116 mV | extracted | core_comparator |
 | DAC differential nonlinearity, codes 0 to 63 | at most 0.5 LSB | 0.016 LSB | 0.025 LSB | 0.012 LSB | extracted | core_dac |
 | pole of the extracted TIA alone, 258 ohm across its inputs | 1 to 2 MHz | 1.45 MHz | 1.49 MHz | 1.58 MHz | extracted | core_tia |
-| model conversion gain | | 44.85 dB | 42.53 dB | 45.77 dB | model | rx |
-| model conversion gain against the transistors, magnitude | at most 1 dB | 0.73 dB | 0.52 dB | 0.77 dB | model | rx |
+| model conversion gain | | 44.76 dB | 42.52 dB | 45.70 dB | model | rx |
+| model conversion gain against the transistors, magnitude | at most 1 dB | 0.64 dB | 0.51 dB | 0.70 dB | model | rx |
 | model LNA transconductance | | 62.19 mS | 62.26 mS | 62.00 mS | model | rx |
 | failed checks of the SAR bench, 118 calibrations and 10 calibration sequences around the model (2 tolerated) | 0 | 0 | | | model | sar |
 | SAR output bits unknown after reset | 0 | 0 | | | model | sar |
@@ -300,34 +301,63 @@ the 8 cores, so the CPU seconds carry some of that load.
 With the parked part taken out (46.6 s to 4 us for the landed deck, 23.8 s for the kept
 settings), a microsecond of running LO cost 22.9 CPU-min before and 7.2 CPU-min after, 3.2 times
 less. Against the landed run the kept settings moved the gain by -0.09 dB, the supply current by
-0.04 % and the running offset by 0.07 mV. The R_bb transient keeps its 10 ps steps by gear: on
-the landed circuit trapezoidal integration at reltol 3e-4 read 264.2 ohm against 259.9 ohm
-(1.7 %) in half the time, but on the present circuit it read 231.3 ohm and at reltol 1e-4
-254.3 ohm, where the 10 ps gear run read 281.4 ohm (Design failures). The offset deck's parked transient at
+0.04 % and the running offset by 0.07 mV. The R_bb transient had kept its 10 ps steps by gear, because its figure moved 10 % with the
+integration settings (Design failures). Its 2 uA probe moved the inputs apart by only 0.10 mV,
+so the probe was raised to 10 uA (0.58 mV) and the settings were run again by hand on the CI run's netlists at typ (680beaf), each once with nothing else
+of size on the machine:
+
+| R_bb settings, typ | probe | R_bb | transient CPU |
+|---|---|---|---|
+| gear, reltol 1e-4, 10 ps steps (CI run of 680beaf) | 2 uA, 2 MHz | 281.4 ohm | 470 s |
+| gear, reltol 1e-4, 10 ps steps | 10 uA, 2 MHz | 269.0 ohm | 472 s |
+| gear, reltol 1e-4, 10 ps steps | 10 uA, 4 MHz | 268.2 ohm | 324 s |
+| gear, reltol 3e-5, 5 ps steps (reference) | 10 uA, 2 MHz | 261.5 ohm | 694 s |
+| trapezoidal, reltol 1e-4, 5 ps steps | 10 uA, 2 MHz | 260.7 ohm | 448 s |
+| trapezoidal, reltol 1e-4, 5 ps steps (kept) | 10 uA, 4 MHz | 260.7 ohm | 283 s |
+| trapezoidal, reltol 1e-4, 10 ps steps | 10 uA, 4 MHz | 259.6 ohm | 242 s |
+| trapezoidal, reltol 1e-4, steps from the truncation error | 10 uA, 2 MHz | 255.1 ohm | 392 s |
+| trapezoidal, reltol 3e-4, 5 ps steps | 10 uA, 4 MHz | 249.0 ohm | 245 s |
+| trapezoidal, reltol 3e-4, steps from the truncation error | 10 uA, 2 MHz | 250.1 ohm | 275 s |
+| trapezoidal, reltol 3e-4, LO from a behavioural source without breakpoints | 10 uA, 2 MHz | 270.6 ohm | 277 s |
+
+Two integrators at tight settings agree within 0.3 %, the probe frequency moves the figure by
+0.3 % at most, and the kept setting reads 260.7 ohm in 60 % of the old run's CPU. The
+convergence was shown at typ only. The LO from a behavioural source, with the same edges and no
+breakpoints, took 23 % fewer accepted points but 71 % more rejected ones and the same CPU time,
+so the pulse sources are kept; it was not tried in the sequence decks. The offset deck's parked transient at
 the same settings gave the residuals of two seeds and the forced case at slow within 0.1 uV of the
-gear run in a third of its time. A fifth of the landed cost was not reached: every setting
+gear run in a third of its time. With KLU and steps of up to 10 ns while the LO is parked, the
+offset deck then read the same codes and residuals within 0.6 uV for two seeds at 85 C and
+1.08 V (slow sample 18, fast sample 3) in 20 s against 43 s, run by hand on the CI run's
+netlists. A fifth of the landed cost was not reached: every setting
 cheaper than the kept one missed the landed gain by more than 0.1 dB or the running offset by
 more than 0.1 mV.
 
-The CI run of the Results section (clean clone of 680beaf, `time bash .ci/run` with an empty HOME
-and nothing else on the machine) took 66.0 minutes of wall-clock time on 8 cores and 304.0 minutes
-of CPU time (301.4 user and 2.6 system). The ngspice transients took 253.1 CPU-min of it:
+The CI run of the Results section (clean clone of ab2819a, `time bash .ci/run` with an empty HOME
+and nothing else on the machine) took 63.3 minutes of wall-clock time on 8 cores and 285.2 minutes
+of CPU time (282.6 user and 2.7 system). The run of 680beaf before the R_bb and offset changes
+took 66.0 minutes and 304.0 CPU-min:
 
-| transients | runs | CPU-min |
-|---|---|---|
-| rx sequence (5.2 us of running LO) | 3 corners | 113.8 (36.9 to 38.6 each) |
-| offset_running sequence (4.5 us of running LO) | 2 seeds | 67.9 (33.8 and 34.1) |
-| R_bb, 10 ps steps by gear | rx, tia and the miller_zero_tenth fault's tia at 3 corners | 69.7 (7.6 to 8.0 each) |
-| all other ngspice runs | | 1.7 |
+| transients | runs | CPU-min, 680beaf | CPU-min, ab2819a |
+|---|---|---|---|
+| rx sequence (5.2 us of running LO) | 3 corners | 113.8 | 124.7 |
+| offset_running sequence (4.5 us of running LO) | 2 seeds | 67.9 | 74.1 |
+| R_bb | rx, tia and the miller_zero_tenth fault's tia at 3 corners | 69.7 | 48.0 |
+| offset deck, LO parked | 46 runs | 30.9 | 14.8 |
+| everything else: other ngspice runs, builds, tests, OpenROAD flow, DRC, LVS, extraction | | 21.7 | 23.6 |
 
-The remaining 50.9 CPU-min are the builds, the tests, the OpenROAD flow, DRC, LVS and extraction.
-The two sequences alone take 181.7 CPU-min, so the 200 CPU-min budget that lets a two-core machine
-land the run within 120 minutes cannot be met while CI runs three rx corners and two
-offset_running seeds at 7.2 CPU-min per microsecond of running LO, and the run missed it by
-104 CPU-min. The rx bench took 45 to 47 CPU-min a corner (its sequence and its own R_bb
-transient) against the 30 minutes set for it. The R_bb transient is the same run in rx and in
-tia, so a third of its cost is a repeat, and another third is the fault's rerun of tia. The
-earlier run of c983d2d shared the machine with make cal-sweep and took 104.1 minutes and
-324.5 CPU-min; the rx transient at typ took 3,432 CPU-s there against 2,300 CPU-s here. The
-specification aims CI at 30 minutes, which this run missed too. These misses are on the pending
-list.
+The CPU figures of the transients are ngspice's analysis times from their logs and, for the offset
+deck, which prints none, the wall-clock time of its single-threaded runs. The sequence decks did not change between the two
+runs, yet took 9 % more CPU in the second, so a figure of this kind varies by about a tenth from run to run
+on this machine. With the LO parked the offset deck's larger steps ended one seed (slow sample 20)
+on the neighbouring code, -1 against -2, whose residual is the smaller (1.90 against 2.47 mV): its
+offset lies about 0.07 LSB from the boundary between the two. The other residuals moved by at most
+3 uV.
+
+The 200 CPU-min budget that lets a two-core machine land the run within 120 minutes is missed by
+85 CPU-min. It cannot be met by step control alone: the three rx sequences and the two
+offset_running seeds that signoff requires at least hold 24.6 us of running LO, and took 181.7 and
+198.8 CPU-min in the two runs (7.4 and 8.1 CPU-min a microsecond, parked parts included) at the
+accuracy that the sequence needs, before anything else runs. The rx bench took 46 to 49 CPU-min a corner (its sequence and its own R_bb
+transient) against the 30 minutes set for it. The specification aims CI at 30 minutes, which this
+run missed too. These misses are on the pending list.
