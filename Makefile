@@ -33,9 +33,9 @@ build/coils/%.spice: coils/hexcoil.tcl
 # calibration logic for d_cosim
 sar: build/sar/kasrx_sar.vvp
 
-build/sar/kasrx_sar.vvp: rtl/sar.sv
+build/sar/kasrx_sar.vvp: cells/kasrx_sar_pins.sv rtl/sar.sv
 	@mkdir -p build/sar
-	iverilog -g2012 -s sar -o $@ $<
+	iverilog -g2012 -s sar_pins -o $@ $^
 
 test: all
 	tclsh tests/all.tcl

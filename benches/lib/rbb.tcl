@@ -24,7 +24,8 @@ proc rbb::lo_sources {start} {
 # mixer and TIA that read the share the mixer takes.
 proc rbb::measure {{amplitude 10e-6}} {
     variable probe
-    set settle 0.25e-6
+    # one probe period read after 0.1 us, within 0.1 ohm of the reading after 0.25 us at each corner
+    set settle 0.1e-6
     set stop [expr {$settle + 1.0 / $probe}]
     set top [ngspice::inline [file join $ngspice::root cells kasrx_rx.spice]]
     set body [join [list \
