@@ -11,8 +11,8 @@ outputs. A 6-bit SAR search, a StrongARM comparator and a signed current DAC at 
 trim the output offset at start-up, first with the LO parked and then with the LO running and
 the LNA muted.
 
-The figures below are from the signoff run of signoff/kasrx.toml on commit ab2819a, finished
-2026-12-26 10:59 UTC, whose verdict was PASS. No row judged by signoff is on the pending list.
+The figures below are from the signoff run of signoff/kasrx.toml on commit e00571c, finished
+2026-12-26 14:38 UTC, whose verdict was PASS. No row judged by signoff is on the pending list.
 
 Ports
 -----
@@ -85,7 +85,7 @@ Results
 row                     limit                            typ                          slow                  fast                unit    source
 ======================  ===============================  ===========================  ====================  ==================  ======  =======================
 gain_typical            at least 28 dB                   44.12                                                                  dB      extracted
-conversion_gain         at least 28 dB                   44.12                        42.01                 45.01               dB      extracted
+conversion_gain         at least 28 dB                   44.12                        42.01                 45.00               dB      extracted
 s11                     at most -10 dB                   -15.13                       -15.70                -15.06              dB      extracted
 nf_dsb                  at most 7 dB                     4.34                         3.97                  4.81                dB      extracted
 residual_offset         at most 12 mV                                                 3.18 (worst of 20)    2.29 (worst of 20)  mV      extracted
@@ -96,7 +96,7 @@ channel_pole            at least 1 MHz, at most 2 MHz    1.46                   
 tia_phase_margin        at least 45 deg                  58.54                        59.98                 59.21               deg     extracted
 cmfb_phase_margin       at least 45 deg                  57.01                        60.36                 55.96               deg     extracted
 startup                 at most 5 us                     0.77                         0.735                 0.775               us      extracted
-model_agreement         at most 1 dB                     0.637                        0.512                 0.697               dB      model against extracted
+model_agreement         at most 1 dB                     0.635                        0.512                 0.705               dB      model against extracted
 logic_bench             at most 0                        0                                                                      count   model
 logic_reset             at most 0                        0                                                                      count   model
 logic_setup_slack       at least 0 ns                    38.58                                                                  ns      routed logic
@@ -109,7 +109,7 @@ dac_return              at least -20 mV, at most 20 mV   -2.70                  
 switch_ron              at most 30 ohm                   11.78                        19.92                 9.23                ohm     extracted
 comparator_offset       at most 1.5 mV                   0.654 (sigma of 20 samples)                                            mV      extracted
 offset_forced           at most 12 mV                    1.38                         1.10                  1.67                mV      extracted
-running_residual        at least -6 mV, at most 6 mV     -0.000178                    0.0154                0.0118              mV      extracted
+running_residual        at least -6 mV, at most 6 mV     0.0365                       0.00924               -0.00274            mV      extracted
 offset_running          at most 6 mV                     1.62 (worst of 2)                                                      mV      extracted
 first_cm_phase_margin   at least 45 deg                  107.3                        120.0                 109.2               deg     extracted
 tia_mim_area            at most 57692 um2                57,321                       57,321                57,321              um2     layout
@@ -139,26 +139,26 @@ its measured offset. The rx bench measures every parameter on the blocks at its 
 seed, runs the model around rtl/sar.sv in Icarus on the same timeline and compares its gain with
 the transistors'.
 
-=========================================  =========  ======  ======  ====
-figure                                     typ        slow    fast    unit
-=========================================  =========  ======  ======  ====
-transistor conversion gain                 44.12      42.01   45.01   dB
-model conversion gain                      44.76      42.52   45.70   dB
-model minus transistors, magnitude         0.637      0.512   0.697   dB
-LNA transconductance Gm                    62.19      62.26   62.00   mS
-quad current share d                       1.84       1.56    2.07
-transimpedance ZT at dc                    2,875      2,586   2,797   ohm
-channel pole                               1.46       1.52    1.55    MHz
-noise gain, parked                         1.00       1.00    1.00
-noise gain, parked with the replica        24.69      22.75   25.07
-noise gain, LO running                     25.46      22.39   29.14
-DAC LSB (bit 5 over 32)                    3.23       2.84    3.24    mV
-half-LSB unit                              -1.62      -1.43   -1.63   mV
-comparator offset                          -0.136     -0.118  -0.121  mV
-running offset, model                      -0.186     -0.131  -0.149  mV
-running offset, transistors                -0.000178  0.0154  0.0118  mV
-output shift at the LO start, transistors  -0.152     -0.237  -0.556  mV
-=========================================  =========  ======  ======  ====
+=========================================  ======  =======  ========  ====
+figure                                     typ     slow     fast      unit
+=========================================  ======  =======  ========  ====
+transistor conversion gain                 44.12   42.01    45.00     dB
+model conversion gain                      44.76   42.52    45.70     dB
+model minus transistors, magnitude         0.635   0.512    0.705     dB
+LNA transconductance Gm                    62.19   62.26    62.00     mS
+quad current share d                       1.84    1.56     2.07
+transimpedance ZT at dc                    2,875   2,586    2,797     ohm
+channel pole                               1.46    1.52     1.55      MHz
+noise gain, parked                         1.00    1.00     1.00
+noise gain, parked with the replica        24.69   22.76    25.07
+noise gain, LO running                     25.47   22.39    29.14
+DAC LSB (bit 5 over 32)                    3.23    2.84     3.24      mV
+half-LSB unit                              -1.62   -1.43    -1.63     mV
+comparator offset                          -0.136  -0.118   -0.121    mV
+running offset, model                      -0.186  -0.131   -0.149    mV
+running offset, transistors                0.0365  0.00924  -0.00274  mV
+output shift at the LO start, transistors  -0.151  -0.237   -0.363    mV
+=========================================  ======  =======  ========  ====
 
 The model reads 0.5 to 0.7 dB above the transistors. d is taken with one switch pair held on,
 where the quad presents the TIA's input capacitance at 2.44 GHz; with the LO running it presents

@@ -332,13 +332,16 @@ no covering run yet; their misses stay on signoff/pending.
        XSPICE bridges are present) and removed, the sequence transients integrate trapezoidally at
        reltol 3e-4 with steps from the truncation error, offset_running runs two seeds in CI and
        more in make cal-sweep, and each transient prints its points and CPU. The R_bb transient
-       reads a 10 uA probe at 4 MHz by trapezoidal integration in 5 ps steps, within 0.3 % of gear
-       at reltol 3e-5 at typ, and the offset deck takes steps of up to 10 ns with the LO parked.
+       reads a 10 uA probe at 4 MHz by trapezoidal integration in 5 ps steps after 0.1 us of
+       settling, within 0.6 % of gear at reltol 3e-5 at typ, slow and fast, and the offset deck
+       takes steps of up to 10 ns with the LO parked. The SAR's boundary is one inverter a pin, with
+       the buffers' output devices, as ngspice evaluates every transistor at every iteration.
      - rx at typ on the landed deck and circuit: 22.9 CPU-min per microsecond of running LO before
        and 7.2 after, with the gain 0.09 dB, the current 0.04 % and the running offset 0.07 mV
-       from the landed run (CPU section of the README); the whole CI run of ab2819a took 285.2 CPU-min and 63.3 minutes with nothing else on the
-       machine, against the budget of 200 CPU-min, of which the rx and offset_running sequences took
-       198.8 (signoff/pending).
+       from the landed run (CPU section of the README); the whole CI run of e00571c took 238.9
+       CPU-min and 51.5 minutes with nothing else on the machine, against the budget of 200
+       CPU-min, of which the rx and offset_running sequences took 172.7 and the nine R_bb
+       transients 31.4 (signoff/pending).
    * - 33
      - With Rf trimmed the DAC step follows 1/Cf: the fast corner's LSB becomes 3.43 mV and fails
        dac_lsb.

@@ -224,8 +224,35 @@ R_bb moved with the integration settings
    2 uA probe moved the inputs apart by only 0.10 mV, and at the same 10 ps gear settings a
    10 uA probe (0.58 mV) read 269.0 ohm. With the 10 uA probe, gear at reltol 3e-5 in 5 ps steps read 261.5 ohm and trapezoidal
    integration at reltol 1e-4 in 5 ps steps 260.7 ohm, so the transient now uses the latter with
-   the probe at 4 MHz, which read the same (CPU section of the README). Convergence was shown at
-   typ only.
+   the probe at 4 MHz, which read the same (CPU section of the README). Run later at slow and fast
+   too, gear at reltol 3e-5 read within 0.6 % of the kept setting at every corner.
+
+Receiver transients dear in every transistor
+   After the step-control work the whole CI run took 285.2 CPU-min against its budget of 200.
+   Profiling 0.15 us of running LO in the offset_running deck at typ with perf gave 59 % of the
+   time in the PSP model's evaluation and 15 % in the maths library that it calls; the resistors'
+   r3_cmc model took 2 %. ngspice's OSDI interface evaluates every device at every Newton
+   iteration, with no bypass for a device whose terminals have not moved, so a transistor costs
+   the same whether it switches or not, and 52 of the receiver's 183 transistors were the SAR's
+   13 boundary buffers. The boundary is now one sg13g2_inv_1 at each pin, which has the output
+   devices of the buffer and of the dfrbp_1 flip-flop's Q, and the co-simulated logic takes and
+   gives the complements (cells/kasrx_sar_pins.sv). A short run took 20 % less CPU; by hand at typ
+   the rx sequence read the same gain (44.123 dB) and LO shift with 0.037 mV more running offset,
+   and offset_running read the same LO shifts and residuals of 0.237 and 1.615 mV against 0.32
+   and 1.62 mV. R_bb, read after 0.1 us of settling instead of 0.25 us, moved by less than 0.1 ohm
+   at each corner in 30 % fewer points. The CI run of e00571c took 238.9 CPU-min, still 39 over
+   the budget (signoff/pending).
+
+LO shift moved with the charge tolerance
+   Raising ngspice's chgtol from 1e-14 C to 1e-13 C took a fifth of the points out of a short run,
+   but moved the gain at typ by -0.13 dB and the LO shift of seeds 1 and 2 from -3.04 and 4.14 mV
+   to -4.89 and 2.49 mV, and seed 1 then ended offset_running at 7.95 mV against 6 mV. ngspice
+   judges the truncation error of a charge against reltol times the larger of the charge and
+   chgtol, so the raise loosened the step for every charge under 1e-13 C. The setting was not
+   kept. The tighter direction moves the shift too: chgtol 1e-15 C gave -3.33 and 3.89 mV and
+   reltol 1e-4 gave -3.40 and 4.36 mV, so at the kept setting a seed's LO shift is settled to
+   about 0.4 mV, a tenth of its size (signoff/pending). The residuals are read after the running
+   search, which trims the shift that the run simulates.
 
 Window past the end of the written data
    The first whole runs of offset_running and rx stopped their transients at the end of their

@@ -29,8 +29,8 @@ same LNA output.
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone of commit ab2819a, started at
-09:55 UTC on 2026-12-26 on 8 cores with nothing else running; the datasheet (doc/datasheet.rst) was
+All figures below are from one run of `.ci/run` on a clean clone of commit e00571c, started at
+13:47 UTC on 2026-12-26 on 8 cores with nothing else running; the datasheet (doc/datasheet.rst) was
 made from the same run. The corners are typ
 (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
 passives). The TIA, comparator and DAC are drawn (layout/core.tcl); wherever a bench simulates one
@@ -40,12 +40,12 @@ mixer, bias and coils have no layout, so signoff's own table says "on the schema
 that includes them; figures marked schematic ran no drawn cell, and model figures come from the
 real-number model in Icarus. Every row of the specification and of the project's own was met;
 signoff/pending lists the misses of the crossings run, the CI time and CPU budgets, the
-convergence of R_bb at slow and fast, the neighbours of the drawn pairs, the listed misses of the
+settling of a seed's LO shift, the neighbours of the drawn pairs, the listed misses of the
 SAR bench and the specification's later work not built yet (the Q channel and the LO divider).
 
 | row | limit | typ | slow | fast | netlist | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, pin voltage to differential baseband | at least 28 dB | 44.12 dB | 42.01 dB | 45.01 dB | extracted | rx |
+| conversion gain, pin voltage to differential baseband | at least 28 dB | 44.12 dB | 42.01 dB | 45.00 dB | extracted | rx |
 | conversion gain from the source EMF | | 36.57 dB | 34.47 dB | 37.66 dB | extracted | rx |
 | S11 over 2.40 to 2.48 GHz | at most -10 dB | -15.13 dB | -15.70 dB | -15.06 dB | extracted | s11 |
 | S11, 20 fixed seeds at slow | at most -10 dB | | -17.07 to -15.18 dB | | extracted | s11 |
@@ -53,10 +53,10 @@ SAR bench and the specification's later work not built yet (the Q channel and th
 | residual offset, 20 seeds at 1.08 V and 85 C, LO parked with the replica | at most 12 mV (stretch 6 mV) | | 3.18 mV, worst of 40 at slow and fast | | extracted | offset |
 | calibration cycles, parked search | at most 64 | 63 | 63 | 63 | extracted | offset |
 | residual offset with 16 LSB forced | at most 12 mV | 1.38 mV | 1.10 mV | 1.67 mV | extracted | offset |
-| running offset after the running search, LNA on, nominal devices (running_residual) | within 6 mV | -0.0002 mV | 0.015 mV | 0.012 mV | extracted | rx |
-| output shift when the LO starts, before the running search, nominal devices | | -0.15 mV | -0.24 mV | -0.56 mV | extracted | rx |
+| running offset after the running search, LNA on, nominal devices (running_residual) | within 6 mV | 0.036 mV | 0.009 mV | -0.003 mV | extracted | rx |
+| output shift when the LO starts, before the running search, nominal devices | | -0.15 mV | -0.24 mV | -0.36 mV | extracted | rx |
 | calibration cycles, running search | | 63 | 63 | 63 | extracted | rx |
-| residual offset with the LO running and the LNA on, seeds 1 and 2 at typ (offset_running) | at most 6 mV | 0.32 and 1.62 mV | | | extracted | offset_running |
+| residual offset with the LO running and the LNA on, seeds 1 and 2 at typ (offset_running) | at most 6 mV | 0.24 and 1.62 mV | | | extracted | offset_running |
 | output shift when the LO starts, seeds 1 and 2 at typ | | -3.04 and 4.14 mV | | | extracted | offset_running |
 | supply current, LO running | at most 11 mA | 4.49 mA | | | extracted | rx |
 | LNA current into the stand-in load at 2.44 GHz, muted against on (lna::wake) | | -66.6 dB | -66.9 dB | -66.4 dB | schematic | rx |
@@ -67,8 +67,8 @@ SAR bench and the specification's later work not built yet (the Q channel and th
 | CMFB phase margin | at least 45 deg | 57.0 deg | 60.4 deg | 56.0 deg | extracted | tia |
 | first-stage common-mode phase margin | at least 45 deg | 107.3 deg | 120.0 deg | 109.2 deg | extracted | tia |
 | start-up settling of the bias, the output common mode and the output difference, four starts | at most 5 us | 0.77 us | 0.74 us | 0.78 us | extracted | startup |
-| R_bb with the LO running (10 uA probe at 4 MHz, trapezoidal, 5 ps steps) | | 260.7 ohm | 269.0 ohm | 230.5 ohm | extracted | rx |
-| R_bb replica in kasrx_tia | | 269.2 ohm | 264.6 ohm | 269.5 ohm | extracted | rx |
+| R_bb with the LO running (10 uA probe at 4 MHz read after 0.1 us, trapezoidal, 5 ps steps) | | 260.7 ohm | 269.0 ohm | 230.5 ohm | extracted | rx |
+| R_bb replica in kasrx_tia | | 269.2 ohm | 264.5 ohm | 269.5 ohm | extracted | rx |
 | DAC LSB | 2.7 to 3.3 mV | 3.23 mV | 2.84 mV | 3.25 mV | extracted | dac |
 | DAC span, code 0 to -32 | at least 86.4 mV | 103.4 mV | 90.9 mV | 103.8 mV | extracted | dac |
 | DAC span, code 0 to +31 | at least 83.7 mV | 100.2 mV | 88.1 mV | 100.6 mV | extracted | dac |
@@ -85,7 +85,7 @@ SAR bench and the specification's later work not built yet (the Q channel and th
 | DAC differential nonlinearity, codes 0 to 63 | at most 0.5 LSB | 0.016 LSB | 0.025 LSB | 0.012 LSB | extracted | core_dac |
 | pole of the extracted TIA alone, 258 ohm across its inputs | 1 to 2 MHz | 1.45 MHz | 1.49 MHz | 1.58 MHz | extracted | core_tia |
 | model conversion gain | | 44.76 dB | 42.52 dB | 45.70 dB | model | rx |
-| model conversion gain against the transistors, magnitude | at most 1 dB | 0.64 dB | 0.51 dB | 0.70 dB | model | rx |
+| model conversion gain against the transistors, magnitude | at most 1 dB | 0.64 dB | 0.51 dB | 0.71 dB | model | rx |
 | model LNA transconductance | | 62.19 mS | 62.26 mS | 62.00 mS | model | rx |
 | failed checks of the SAR bench, 118 calibrations and 10 calibration sequences around the model (2 tolerated) | 0 | 0 | | | model | sar |
 | SAR output bits unknown after reset | 0 | 0 | | | model | sar |
@@ -252,7 +252,7 @@ receiver's run and prints signoff/pending.
 
 | folder | content |
 |---|---|
-| cells/ | leaf cells as xschem schematics, the hand-written top kasrx_rx.spice and the logic boundary kasrx_sar.spice |
+| cells/ | leaf cells as xschem schematics, the hand-written top kasrx_rx.spice, the logic boundary kasrx_sar.spice and its co-simulation wrapper kasrx_sar_pins.sv |
 | coils/ | hexcoil.tcl, which writes the coil models coil_lg, coil_ls and coil_ld, and the L and Q routine lq.tcl |
 | rtl/ | the SAR search and the real-number model of the channel (kasrx_model.sv) in SystemVerilog |
 | flow/ | the OpenROAD-flow-scripts configuration, SDC, track and routing settings of the SAR logic, and the OpenROAD scripts of its timing and DRC |
@@ -321,10 +321,10 @@ of size on the machine:
 | trapezoidal, reltol 3e-4, LO from a behavioural source without breakpoints | 10 uA, 2 MHz | 270.6 ohm | 277 s |
 
 Two integrators at tight settings agree within 0.3 %, the probe frequency moves the figure by
-0.3 % at most, and the kept setting reads 260.7 ohm in 60 % of the old run's CPU. The
-convergence was shown at typ only. The LO from a behavioural source, with the same edges and no
-breakpoints, took 23 % fewer accepted points but 71 % more rejected ones and the same CPU time,
-so the pulse sources are kept; it was not tried in the sequence decks. The offset deck's parked transient at
+0.3 % at most, and the kept setting reads 260.7 ohm in 60 % of the old run's CPU; slow and fast
+were run against the tighter integrator later (below). The LO from a behavioural source, with the
+same edges and no breakpoints, took 23 % fewer accepted points but 71 % more rejected ones and the
+same CPU time, so the pulse sources are kept (the sequence decks, below, gave the same). The offset deck's parked transient at
 the same settings gave the residuals of two seeds and the forced case at slow within 0.1 uV of the
 gear run in a third of its time. With KLU and steps of up to 10 ns while the LO is parked, the
 offset deck then read the same codes and residuals within 0.6 uV for two seeds at 85 C and
@@ -333,31 +333,97 @@ netlists. A fifth of the landed cost was not reached: every setting
 cheaper than the kept one missed the landed gain by more than 0.1 dB or the running offset by
 more than 0.1 mV.
 
-The CI run of the Results section (clean clone of ab2819a, `time bash .ci/run` with an empty HOME
-and nothing else on the machine) took 63.3 minutes of wall-clock time on 8 cores and 285.2 minutes
-of CPU time (282.6 user and 2.7 system). The run of 680beaf before the R_bb and offset changes
-took 66.0 minutes and 304.0 CPU-min:
+The CI run of ab2819a still took 285.2 CPU-min, so the cost of a receiver time point was
+profiled: perf over 0.15 us of running LO in the offset_running deck at typ gave 59 % of the time
+in the PSP model's evaluation and 15 % in the maths library it calls, 2 % in the resistors'
+r3_cmc model. ngspice evaluates every OSDI device at every Newton iteration (its OSDI interface has
+no bypass), so an idle transistor costs as much as a switching one, and 52 of the receiver's 183
+transistors were the four of each of the SAR's 13 boundary buffers. Each is now one
+sg13g2_inv_1, which has the output devices of the buf_1 and of the dfrbp_1 flip-flop's Q (nmos
+0.74 um, pmos 1.12 um in the kit's cell netlist), and the co-simulated logic takes and gives the
+complements (cells/kasrx_sar_pins.sv around rtl/sar.sv, which is unchanged). The settings below
+were each run once by hand on a short offset_running deck at typ with nominal devices (parked
+search, then 0.3 us of running LO), with up to eight other simulations on the 8 cores:
 
-| transients | runs | CPU-min, 680beaf | CPU-min, ab2819a |
+| short run, typ | accepted | rejected | Newton iterations | transient CPU |
+|---|---|---|---|---|
+| buffers at the boundary (the decks of ab2819a) | 44,305 | 6,587 | 165,689 | 225 s |
+| inverters at the boundary (kept) | 44,174 | 6,431 | 158,968 | 179 s |
+| buffers, LO from a behavioural source with the same trapezoid and no breakpoints | 35,375 | 13,638 | 173,492 | 236 s |
+| inverters, LO edges as tanh steps with the same 10 to 90 % time | 34,916 | 10,918 | 159,337 | 186 s |
+| inverters, abstol 1e-10 | 44,182 | 6,430 | 154,637 | 182 s |
+| inverters, vntol 1e-5 | 44,179 | 6,436 | 158,694 | 188 s |
+| inverters, abstol 1e-9 and vntol 1e-5 | 44,176 | 6,433 | 147,203 | 169 s |
+| inverters, chgtol 1e-13 | 34,512 | 7,307 | 135,589 | 153 s |
+
+The time points of the kept run show where the points go: after each of the four corners of
+the LO's trapezoids in a period ngspice restarts at about 0.6 ps and doubles from there, so a
+410 ps period takes 52 points, eight or nine in each 30 ps edge and steps of up to 28 ps between. The behavioural LO without breakpoints traded those restarts for rejected
+steps at the corners, and the smooth edges took more Newton iterations a point, so neither was
+cheaper. The whole sequences were then run by hand at typ, rx with nominal devices and
+offset_running on seeds 1 and 2, with up to eight other simulations on the machine:
+
+| whole sequences, typ | rx sequence CPU | gain | running offset | rx LO shift | offset_running CPU, seeds 1 and 2 | residual | LO shift |
+|---|---|---|---|---|---|---|---|
+| CI run of ab2819a, buffers | 40.1 to 42.6 CPU-min a corner | 44.12 dB | -0.0002 mV | -0.15 mV | 74.1 CPU-min together | 0.32 and 1.62 mV | -3.04 and 4.14 mV |
+| inverters (kept) | 2088 s | 44.123 dB | 0.036 mV | -0.151 mV | 1782 and 1829 s | 0.237 and 1.615 mV | -3.042 and 4.139 mV |
+| inverters, chgtol 1e-13 | 1729 s | 43.986 dB | 0.039 mV | -0.200 mV | 1469 and 1474 s | 7.954 and 2.998 mV | -4.891 and 2.486 mV |
+
+chgtol 1e-13 lost 0.13 dB of gain and moved the LO shift of both seeds by almost 2 mV, and seed 1
+then missed offset_running, so it was not kept (Design failures, Receiver and benches). The LO
+shift moves in the tighter direction too: short runs (the parked search and 0.5 us of running LO)
+of seeds 1 and 2 at typ read -3.04 and 4.14 mV at the kept setting, -3.33 and 3.89 mV with
+chgtol 1e-15 and -3.40 and 4.36 mV at reltol 1e-4, so a seed's LO shift is settled to about
+0.4 mV at the kept setting (signoff/pending). The residuals are read after the running search,
+which trims the shift that the run simulates. abstol and vntol were not run whole and not kept.
+
+R_bb was read after 0.25 us of settling over one probe period. Read after 0.1 us it moved by
+less than 0.1 ohm at each corner, in 30 % fewer points; the tighter integrator, run now at slow
+and fast too, agrees within 0.6 %:
+
+| R_bb, 10 uA probe, 5 ps steps | typ | slow | fast |
 |---|---|---|---|
-| rx sequence (5.2 us of running LO) | 3 corners | 113.8 | 124.7 |
-| offset_running sequence (4.5 us of running LO) | 2 seeds | 67.9 | 74.1 |
-| R_bb | rx, tia and the miller_zero_tenth fault's tia at 3 corners | 69.7 | 48.0 |
-| offset deck, LO parked | 46 runs | 30.9 | 14.8 |
-| everything else: other ngspice runs, builds, tests, OpenROAD flow, DRC, LVS, extraction | | 21.7 | 23.6 |
+| trapezoidal, reltol 1e-4, 4 MHz, read after 0.25 us (CI run of ab2819a) | 260.7 ohm | 269.0 ohm | 230.5 ohm |
+| trapezoidal, reltol 1e-4, 4 MHz, read after 0.1 us (kept) | 260.70 ohm | 269.04 ohm | 230.52 ohm |
+| trapezoidal, reltol 1e-4, 4 MHz, read after 0.05 us | | 270.82 ohm | |
+| trapezoidal, reltol 1e-4, 8 MHz, read after 0.25 us | 260.69 ohm | 269.01 ohm | |
+| trapezoidal, reltol 1e-4, 8 MHz, read after 0.1 us | 260.67 ohm | 272.19 ohm | 230.50 ohm |
+| gear, reltol 3e-5, 4 MHz, read after 0.25 us (reference) | 261.5 ohm at 2 MHz | 268.72 ohm | 231.86 ohm |
+| gear, reltol 3e-5, 8 MHz, read after 0.1 us | 261.40 ohm | 268.61 ohm | 231.98 ohm |
+
+The kept transient takes 90,528 accepted points at typ against 129,324 (204 s against 321 s, both
+run beside other simulations). At 8 MHz the slow corner needed the longer settling, so the probe
+stays at 4 MHz.
+
+The CI run of the Results section (clean clone of e00571c, `time bash .ci/run` with an empty HOME
+and nothing else on the machine) took 51.5 minutes of wall-clock time on 8 cores and 238.9 minutes
+of CPU time (236.3 user and 2.6 system). The runs of ab2819a, before the boundary cells and the
+shorter R_bb settling, and of 680beaf, before the R_bb and offset changes, took 63.3 minutes and
+285.2 CPU-min and 66.0 minutes and 304.0 CPU-min:
+
+| transients | runs | CPU-min, 680beaf | CPU-min, ab2819a | CPU-min, e00571c |
+|---|---|---|---|---|
+| rx sequence (5.2 us of running LO) | 3 corners | 113.8 | 124.7 | 108.5 |
+| offset_running sequence (4.5 us of running LO) | 2 seeds | 67.9 | 74.1 | 64.2 |
+| R_bb | rx, tia and the miller_zero_tenth fault's tia at 3 corners | 69.7 | 48.0 | 31.4 |
+| offset deck, LO parked | 46 runs | 30.9 | 14.8 | 12.2 |
+| everything else: other ngspice runs, builds, tests, OpenROAD flow, DRC, LVS, extraction | | 21.7 | 23.6 | 22.7 |
 
 The CPU figures of the transients are ngspice's analysis times from their logs and, for the offset
-deck, which prints none, the wall-clock time of its single-threaded runs. The sequence decks did not change between the two
-runs, yet took 9 % more CPU in the second, so a figure of this kind varies by about a tenth from run to run
-on this machine. With the LO parked the offset deck's larger steps ended one seed (slow sample 20)
-on the neighbouring code, -1 against -2, whose residual is the smaller (1.90 against 2.47 mV): its
-offset lies about 0.07 LSB from the boundary between the two. The other residuals moved by at most
-3 uV.
+deck, which prints none, the wall-clock time of its single-threaded runs. The sequence decks did
+not change between the runs of 680beaf and ab2819a, yet took 9 % more CPU in the second, so a
+figure of this kind varies by about a tenth from run to run on this machine; by hand the boundary
+cells had taken 13 to 20 % off the sequences, and in CI they took 13 %. With the LO parked the
+offset deck's larger steps had ended one seed (slow sample 20) on the neighbouring code in the run
+of ab2819a, -1 against -2 (1.90 against 2.47 mV), as its offset lies about 0.07 LSB from the
+boundary between the two; in the run of e00571c it ended on -2 again (2.47 mV).
 
 The 200 CPU-min budget that lets a two-core machine land the run within 120 minutes is missed by
-85 CPU-min. It cannot be met by step control alone: the three rx sequences and the two
-offset_running seeds that signoff requires at least hold 24.6 us of running LO, and took 181.7 and
-198.8 CPU-min in the two runs (7.4 and 8.1 CPU-min a microsecond, parked parts included) at the
-accuracy that the sequence needs, before anything else runs. The rx bench took 46 to 49 CPU-min a corner (its sequence and its own R_bb
-transient) against the 30 minutes set for it. The specification aims CI at 30 minutes, which this
+39 CPU-min. The three rx sequences and the two offset_running seeds that signoff requires at least
+hold 24.6 us of running LO and took 172.7 CPU-min (7.0 CPU-min a microsecond, parked parts
+included) before anything else ran. Every cheaper setting that was run whole (reltol above 3e-4,
+chgtol 1e-13) moved the gain, the running offset or the LO shift beyond the bars above; abstol
+with vntol, 6 % cheaper in a short run, was not run whole; and the time points are spent where
+the LO's edges put them. The rx bench took 39.2 to 41.0 CPU-min a corner (its sequence, its R_bb transient and
+lna::wake) against the 30 minutes set for it. The specification aims CI at 30 minutes, which this
 run missed too. These misses are on the pending list.
