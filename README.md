@@ -399,8 +399,10 @@ The CI run of the Results section (clean clone of e00571c, `time bash .ci/run` w
 and nothing else on the machine) took 51.5 minutes of wall-clock time on 8 cores and 238.9 minutes
 of CPU time (236.3 user and 2.6 system). A second run of the same decks, on 5b70bc1 whose change
 is to the documentation only, took 55.2 minutes and 259.2 CPU-min (256.4 user and 2.8 system),
-191.6 of them in the sequences against 172.7, with every figure the same; the split below is from
-the first. The runs of ab2819a, before the boundary cells and the
+191.6 of them in the sequences against 172.7, and a third, on 7cbe866, which adds that run's
+figures to the documentation, took 48.6 minutes and 224.0 CPU-min (221.6 user and 2.4 system),
+161.4 of them in the sequences, each with every figure the same; the split below is from the
+first. The runs of ab2819a, before the boundary cells and the
 shorter R_bb settling, and of 680beaf, before the R_bb and offset changes, took 63.3 minutes and
 285.2 CPU-min and 66.0 minutes and 304.0 CPU-min:
 
@@ -422,7 +424,7 @@ of ab2819a, -1 against -2 (1.90 against 2.47 mV), as its offset lies about 0.07 
 boundary between the two; in the run of e00571c it ended on -2 again (2.47 mV).
 
 The 200 CPU-min budget that lets a two-core machine land the run within 120 minutes is missed by
-39 CPU-min, and by 59 in the second run. The three rx sequences and the two offset_running seeds that signoff requires at least
+39 CPU-min, by 59 in the second run and by 24 in the third. The three rx sequences and the two offset_running seeds that signoff requires at least
 hold 24.6 us of running LO and took 172.7 CPU-min (7.0 CPU-min a microsecond, parked parts
 included) before anything else ran. Every cheaper setting that was run whole (reltol above 3e-4,
 chgtol 1e-13) moved the gain, the running offset or the LO shift beyond the bars above; abstol
