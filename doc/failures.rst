@@ -231,8 +231,9 @@ Receiver transients dear in every transistor
    After the step-control work the whole CI run took 285.2 CPU-min against its budget of 200.
    Profiling 0.15 us of running LO in the offset_running deck at typ with perf gave 59 % of the
    time in the PSP model's evaluation and 15 % in the maths library that it calls; the resistors'
-   r3_cmc model took 2 %. ngspice's OSDI interface evaluates every device at every Newton
-   iteration, with no bypass for a device whose terminals have not moved, so a transistor costs
+   r3_cmc model took 2 %. ngspice's OSDI load routine evaluates every device at every Newton
+   iteration, with no bypass for a device whose terminals have not moved (read in one version of
+   ngspice's source, not necessarily that of ngspice 45), so a transistor costs
    the same whether it switches or not, and 52 of the receiver's 183 transistors were the SAR's
    13 boundary buffers. The boundary is now one sg13g2_inv_1 at each pin, which has the output
    devices of the buffer and of the dfrbp_1 flip-flop's Q, and the co-simulated logic takes and

@@ -336,8 +336,8 @@ more than 0.1 mV.
 The CI run of ab2819a still took 285.2 CPU-min, so the cost of a receiver time point was
 profiled: perf over 0.15 us of running LO in the offset_running deck at typ gave 59 % of the time
 in the PSP model's evaluation and 15 % in the maths library it calls, 2 % in the resistors'
-r3_cmc model. ngspice evaluates every OSDI device at every Newton iteration (its OSDI interface has
-no bypass), so an idle transistor costs as much as a switching one, and 52 of the receiver's 183
+r3_cmc model. ngspice evaluates every OSDI device at every Newton iteration (the OSDI load routine
+has no bypass in the one version of ngspice's source that was read, not necessarily ngspice 45's), so an idle transistor costs as much as a switching one, and 52 of the receiver's 183
 transistors were the four of each of the SAR's 13 boundary buffers. Each is now one
 sg13g2_inv_1, which has the output devices of the buf_1 and of the dfrbp_1 flip-flop's Q (nmos
 0.74 um, pmos 1.12 um in the kit's cell netlist), and the co-simulated logic takes and gives the
