@@ -21,7 +21,8 @@ Ports
 port       direction  function
 =========  =========  ===========================================================================
 rfin       in         antenna pin, 50 ohm; carries the LNA gate bias through the gate coil, so
-                      it must be DC-blocked outside the channel (the benches use 100 pF)
+                      it must be DC-blocked outside the channel (the receiver benches use
+                      100 pF; the start-up bench uses 4.5 pF)
 lop, lon   in         LO, complementary square waves at 50 % duty, 0 V to vdd, each through
                       50 ohm; both low parks the LO
 lo_on      in         high while the LO runs; low connects the R_bb replica across the TIA inputs
@@ -118,6 +119,9 @@ wide_space_violations   at most 0                        0                      
 pair_mismatch           at most 5 %                      3.22                         3.22                  3.22                %       layout
 s11_mismatch            at most -10 dB                                                -15.18 (worst of 20)                      dB      extracted
 ======================  ===============================  ===========================  ====================  ==================  ======  =======================
+
+The startup row was measured with a 4.5 pF DC block at rfin. Behind a 100 pF block the LNA
+gate charges through its 5.5 kOhm feed and settles more slowly.
 
 The nf_dsb row is an estimate. ngspice has no periodic noise analysis, so the LNA's .noise at
 2.44 GHz and the baseband .noise at 1 MHz, with the TIA inputs terminated by the measured R_bb,

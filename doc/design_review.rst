@@ -362,3 +362,9 @@ no covering run yet; their misses stay on signoff/pending.
      - The step goes toward the centre by the sign of the trimmed code and shrinks where the range
        runs out.
      - None yet: part of the RC search.
+   * - 36
+     - The startup figure was read behind a 4.5 pF block at rfin, but the port table named 100 pF,
+       behind which the LNA gate settles more slowly.
+     - misstated figure
+     - Datasheet and README name the 4.5 pF block.
+     - startup bench

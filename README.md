@@ -66,7 +66,7 @@ SAR bench and the specification's later work not built yet (the Q channel and th
 | TIA phase margin, lowest of LO running, parked and parked with lo_on high | at least 45 deg | 58.5 deg | 60.0 deg | 59.2 deg | extracted | tia |
 | CMFB phase margin | at least 45 deg | 57.0 deg | 60.4 deg | 56.0 deg | extracted | tia |
 | first-stage common-mode phase margin | at least 45 deg | 107.3 deg | 120.0 deg | 109.2 deg | extracted | tia |
-| start-up settling of the bias, the output common mode and the output difference, four starts | at most 5 us | 0.77 us | 0.74 us | 0.78 us | extracted | startup |
+| start-up settling of the bias, the output common mode and the output difference, four starts, with a 4.5 pF DC block at rfin | at most 5 us | 0.77 us | 0.74 us | 0.78 us | extracted | startup |
 | R_bb with the LO running (10 uA probe at 4 MHz read after 0.1 us, trapezoidal, 5 ps steps) | | 260.7 ohm | 269.0 ohm | 230.5 ohm | extracted | rx |
 | R_bb replica in kasrx_tia | | 269.2 ohm | 264.5 ohm | 269.5 ohm | extracted | rx |
 | DAC LSB | 2.7 to 3.3 mV | 3.23 mV | 2.84 mV | 3.25 mV | extracted | dac |
