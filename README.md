@@ -402,7 +402,13 @@ is to the documentation only, took 55.2 minutes and 259.2 CPU-min (256.4 user an
 191.6 of them in the sequences against 172.7, and a third, on 7cbe866, which adds that run's
 figures to the documentation, took 48.6 minutes and 224.0 CPU-min (221.6 user and 2.4 system),
 161.4 of them in the sequences, each with every figure the same; the split below is from the
-first. The runs of ab2819a, before the boundary cells and the
+first. Two runs of 553b057, whose change is to the documentation only, on a clean clone with an
+empty HOME and nothing else on the machine, took 75.7 minutes and 349.6 CPU-min (345.5 user and
+4.1 system) and 79.9 minutes and 371.7 CPU-min (367.0 user and 4.7 system), with every figure of
+the datasheet the same. The R_bb transient at typ took the 90,528 accepted points given above in
+both, and the rx sequence at typ 663,880 in both. The sequences took 255.7 and 280.9 CPU-min, the
+nine R_bb transients 46.8 and 43.0 (31.4 in the run of e00571c), the offset deck 16.4 and 16.5
+and the rest 30.7 and 31.3. The runs of ab2819a, before the boundary cells and the
 shorter R_bb settling, and of 680beaf, before the R_bb and offset changes, took 63.3 minutes and
 285.2 CPU-min and 66.0 minutes and 304.0 CPU-min:
 
@@ -424,11 +430,13 @@ of ab2819a, -1 against -2 (1.90 against 2.47 mV), as its offset lies about 0.07 
 boundary between the two; in the run of e00571c it ended on -2 again (2.47 mV).
 
 The 200 CPU-min budget that lets a two-core machine land the run within 120 minutes is missed by
-39 CPU-min, by 59 in the second run and by 24 in the third. The three rx sequences and the two offset_running seeds that signoff requires at least
+39 CPU-min, by 59 in the second run and by 24 in the third, and by 150 and 172 in the two runs of
+553b057. The three rx sequences and the two offset_running seeds that signoff requires at least
 hold 24.6 us of running LO and took 172.7 CPU-min (7.0 CPU-min a microsecond, parked parts
 included) before anything else ran. Every cheaper setting that was run whole (reltol above 3e-4,
 chgtol 1e-13) moved the gain, the running offset or the LO shift beyond the bars above; abstol
 with vntol, 6 % cheaper in a short run, was not run whole; and the time points are spent where
 the LO's edges put them. The rx bench took 39.2 to 41.0 CPU-min a corner (its sequence, its R_bb transient and
-lna::wake) against the 30 minutes set for it. The specification aims CI at 30 minutes, which this
+lna::wake) in the run of e00571c and 57.9 to 65.5 in the runs of 553b057, against the 30 minutes
+set for it. The specification aims CI at 30 minutes, which this
 run missed too. These misses are on the pending list.
